@@ -57,9 +57,7 @@ let pd_current_ua = -pd_avg*1e6
 
 let half = v(vcmp)[0]/2
 meas tran t15 when v(out)=$&half rise=1 from=660n to=700n
-meas tran t2 when v(out)=$&half rise=1 from=1060n to=1120n
 let delay_15mv_ns = (t15-660.5n)*1e9
-let delay_2mv_ns = (t2-1060.5n)*1e9
 
 * FINE RAMP AT TWO SLOPES
 * The trip level below the auto-zero level of G and the delay are separated by a second ramp
@@ -73,8 +71,19 @@ let lag1 = to1-tc1
 let lag2 = to2-tc2
 let fine_delay_ns = (lag1-(lag2-lag1)/3)*1e9
 let offset_mv = -0.1171875e6*(lag2-lag1)/3*1e3
+print supply_current_ua pd_current_ua delay_15mv_ns fine_delay_ns offset_mv
 
-print supply_current_ua pd_current_ua delay_15mv_ns delay_2mv_ns fine_delay_ns offset_mv
-print lag1 lag2
+* SMALL OVERDRIVE
+* The 2 mV step is taken again beyond the trip level just found, since the auto-zero leaves a
+* systematic offset of 0.4 to 2 mV (the AZ switch's charge) that the two-point correction removes.
+let od3_new = 0.002 + offset_mv/1000
+alterparam od3 = $&od3_new
+reset
+tran 20p 1130n
+let half = v(vcmp)[0]/2
+meas tran t2 when v(out)=$&half rise=1 from=1060n to=1120n
+let delay_2mv_ns = (t2-1060.5n)*1e9
+
+print delay_2mv_ns
 .endc
 .end

@@ -33,12 +33,14 @@ while n <= nconv
 end
 
 * S1 OFF BEFORE THE NEXT STAIRCASE EDGE
-* S1 is taken as off when its NMOS gate falls through mid-rail. The lock in step k opens S1; the staircase moves at H + 2k + 0.5 clocks, or at H + 33 after a forced lock.
+* S1 is taken as off when rampnet's lock buffer switches (lockb through mid-rail), and LOCK is
+* high through reset and PD, so each lock is found after its own hold. The lock in step k opens S1;
+* the staircase moves at H + 2k + 0.5 clocks, or at H + 33 after a forced lock.
 let margin = 1
 let n = 1
 while n <= nconv
   meas tran t_hold when v(xcol.az)=$&vhalf fall=$&n
-  meas tran t_lock when v(xcol.xramp.lockb)=$&vhalf fall=$&n
+  meas tran t_lock when v(xcol.xramp.lockb)=$&vhalf fall=1 td=$&t_hold
   let step = floor((t_lock - t_hold) / tclk / 2 + 0.5)
   let edge = t_hold + (2 * step + 0.5) * tclk
   if step >= 16

@@ -1,4 +1,4 @@
-offset of CMP1 against CMP2 after auto-zero, trip points on a slow common ramp on X
+offset of CMP1 against CMP2 after auto-zero, trip points on a slow fine ramp after lock
 .include spice/bias.spice
 .include spice/sh.spice
 .include spice/rampnet.spice
@@ -23,11 +23,14 @@ rpixel pixel_src vin 20k
 cpixel vin 0 2p
 
 * RAMPS
-* Hold at 400 ns. RAMPC then steps to 8 mV below the input and rises at 10 mV/us, so a 1 ns
-* difference in comparator delay reads as 0.01 mV.
-vstair stair_src 0 pwl(0 0.2 405n 0.2 406n 0.492 505n 0.492 2105n 0.508)
+* Hold at 400 ns and lock at 450 ns on a staircase level 27 mV above the input, which leaves X2 about
+* 8 mV above it. The fine ramp then falls at 30 mV/us, so X2 crosses the input about 0.6 us before X1
+* does, in the order of a conversion. Each comparator then decides alone: when both trip together,
+* the first one's output edge kicks the shared bias line and delays the other by up to 40 ns. A 1 ns
+* difference in comparator delay reads as 0.03 mV.
+vstair stair_src 0 pwl(0 0.2 405n 0.2 406n 0.527)
 rstair stair_src rampc 200
-vfine fine_src 0 0.5
+vfine fine_src 0 pwl(0 0.5 500n 0.5 1700n 0.464)
 rfine fine_src rampf 200
 
 * CONTROLS, 200 ps edges through 200 ohm into kit buffers as from the control logic
@@ -48,8 +51,9 @@ xbaz az_i 0 0 vddd vddd az sky130_fd_sc_hd__buf_2
 xbtrk trk_i 0 0 vddd vddd trk sky130_fd_sc_hd__buf_2
 xbcnv cnv_i 0 0 vddd vddd cnv sky130_fd_sc_hd__buf_2
 xbpd 0 0 0 vddd vddd pd_a sky130_fd_sc_hd__buf_2
-* LOCK stays low, so S1 and S2 hold X1 and X2 on the same ramp.
-xblock 0 0 0 vddd vddd lock sky130_fd_sc_hd__buf_2
+vlock lock_src 0 pwl(0 0 450n 0 450.2n {vddd})
+rlock lock_src lock_i 200
+xblock lock_i 0 0 vddd vddd lock sky130_fd_sc_hd__buf_2
 
 * BLOCKS, wired as in the column with its wire loads
 xbias ibias pd_a fast vbp vbn vdda 0 bias
@@ -72,7 +76,7 @@ xbc2 cmp2 0 0 vddd vddd c2 sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save v(x1) v(x2) v(cmp1) v(cmp2) v(vin)
-tran 0.2n 2150n
+tran 0.2n 1750n
 meas tran t1 when v(cmp1)=$&vhalf td=505n cross=1
 meas tran t2 when v(cmp2)=$&vhalf td=505n cross=1
 meas tran x1_trip find v(x1) at=t1

@@ -20,27 +20,30 @@ rlow low_src low 200
 rmid mid_src mid 200
 rtop top_src top 200
 
-* LOCK at 50 ns, through a kit buffer as from the control logic
-vlock lock_src 0 pwl(0 0 50n 0 50.2n {vddd})
+* LOCK at 50 ns and back at 150 ns, through a kit buffer as from the control logic
+vlock lock_src 0 pwl(0 0 50n 0 50.2n {vddd} 150n {vddd} 150.2n 0)
 rlock lock_src lock_i 200
 xblock lock_i 0 0 vddd vddd lock sky130_fd_sc_hd__buf_2
 
 * DEVICES UNDER TEST
-* Each X carries the sampling side's load: Cs in series with the comparator input, S_h and wiring.
+* Each X carries the sampling side's load: Cs in series with the comparator input, S_h, its well
+* and wiring, about 20 fF.
 xlow low rampf vref vrefh xl1 xl2 lock vdda 0 rampnet
 xmid mid rampf vref vrefh xm1 xm2 lock vdda 0 rampnet
 xtop top rampf vref vrefh xt1 xt2 lock vdda 0 rampnet
-cl1 xl1 0 14f
-cl2 xl2 0 14f
-cm1 xm1 0 14f
-cm2 xm2 0 14f
-ct1 xt1 0 14f
-ct2 xt2 0 14f
+cl1 xl1 0 20f
+cl2 xl2 0 20f
+cm1 xm1 0 20f
+cm2 xm2 0 20f
+ct1 xt1 0 20f
+ct2 xt2 0 20f
 
 .control
 set num_threads=1
-save v(xl1) v(xl2) v(xm1) v(xm2) v(xt1) v(xt2)
-tran 0.05n 150n
+save v(xl1) v(xl2) v(xm1) v(xm2) v(xt1) v(xt2) v(low) v(mid) v(top)
++ v(xlow.g1) v(xmid.g1) v(xtop.g1) v(xlow.ref_on) v(xmid.ref_on) v(xtop.ref_on)
++ v(xlow.ramp_on) v(xmid.ramp_on) v(xtop.ramp_on)
+tran 0.05n 250n
 let worst = 1
 foreach node xl1 xm1 xt1
   meas tran before find v($node) at=49n
@@ -58,5 +61,26 @@ meas tran before find v(xm2) at=49n
 meas tran after find v(xm2) at=100n
 let x2_step_mv = (after - before) * 1000
 print x_shift_mv x2_step_mv
+
+* BREAK BEFORE MAKE
+* A switch counts as off once its gate is within 0.35 V of its source, below any threshold at
+* these corners, and as on from the same level. S3 to S6 have their sources near 0.5 V.
+let gap = 1
+foreach copy low mid top
+  meas tran level find v({$copy}) at=49n
+  let s1_level = level + 0.35
+  meas tran t_s1_off when v(x{$copy}.g1)=$&s1_level fall=1 td=50n
+  meas tran t_ref_off when v(x{$copy}.ref_on)=0.85 fall=1 td=50n
+  meas tran t_ramp_on when v(x{$copy}.ramp_on)=0.85 rise=1 td=50n
+  meas tran t_ramp_off when v(x{$copy}.ramp_on)=0.85 fall=1 td=150n
+  meas tran t_ref_on when v(x{$copy}.ref_on)=0.85 rise=1 td=150n
+  let lock_s1_ref = (t_ref_off - t_s1_off) * 1e9
+  let lock_ref_ramp = (t_ramp_on - t_ref_off) * 1e9
+  let unlock_ramp_ref = (t_ref_on - t_ramp_off) * 1e9
+  echo "x{$copy} gaps: S1 to S3 $&lock_s1_ref ns, S3 to S5 $&lock_ref_ramp ns, S5 to S3 $&unlock_ramp_ref ns"
+  let gap = min(gap, min(lock_s1_ref, min(lock_ref_ramp, unlock_ramp_ref)))
+end
+let bbm_gap_ns = gap
+print bbm_gap_ns
 .endc
 .end

@@ -10,8 +10,8 @@ VREF = 0.5
 EDGE = 1e-9
 DIGITAL_EDGE = 200e-12
 RESET_RELEASE = 2.5 * CLOCK  # a falling clock edge
-FIRST_HOLD = RESET_RELEASE + 28 * CLOCK
-CONTINUOUS = 93
+FIRST_HOLD = RESET_RELEASE + 30 * CLOCK
+CONTINUOUS = 95
 GATED = 100
 
 DARK = [7.625, 7.875, 8.125, 8.375]
@@ -43,19 +43,24 @@ def convert():
 def wake():
     """Conversions held 100 ns after PD falls, each against a settled continuous-mode conversion of the same input.
 
-    The first wakes from the operating point with PD high, which the deck starts at the comparators'
-    fully leaked levels (PD high from power-up). The second wakes after 1.2 us of PD that follows
-    settled conversions.
+    The first wakes from the operating point with PD high, which the deck starts with the comparators'
+    floating nodes and the S1 and S2 bootstrap capacitors fully leaked (PD high from power-up). It is a
+    full-scale calibration point, where unboosted S1 and S2 would read short. The others wake after
+    1.2 us of PD that follows settled conversions.
     """
-    holds = [FIRST_HOLD + CONTINUOUS * CLOCK * n for n in range(4)]
-    xs = [100.5, 100.5, 400.5, 400.5]
-    roles = ["wake", "reference", "settle", "reference"]
-    pd = [(0.0, holds[0] - 10 * CLOCK)]
-    hold = holds[-1] + 200 * CLOCK
-    pd.append((holds[-1] + 68 * CLOCK, hold - 10 * CLOCK))
-    holds.append(hold)
-    xs.append(400.5)
-    roles.append("wake")
+    xs, roles, pd = [495.875, 495.875], ["wake", "reference"], []
+    holds = [FIRST_HOLD, FIRST_HOLD + CONTINUOUS * CLOCK]
+    pd.append((0.0, holds[0] - 10 * CLOCK))
+    for x in (100.5, 400.5):
+        for role in ("settle", "reference"):
+            holds.append(holds[-1] + CONTINUOUS * CLOCK)
+            xs.append(x)
+            roles.append(role)
+        hold = holds[-1] + 200 * CLOCK
+        pd.append((holds[-1] + 68 * CLOCK, hold - 10 * CLOCK))
+        holds.append(hold)
+        xs.append(x)
+        roles.append("wake")
     return dict(holds=holds, xs=xs, roles=roles, pd=pd, end=holds[-1] + 80 * CLOCK)
 
 

@@ -10,7 +10,7 @@ module column_ctrl (
   // TIMING IN CLOCKS FROM THE HOLD
   localparam int LEAD    = 3;   // pin opens this far ahead of the hold
   localparam int WAKE    = 10;  // PD low before a hold
-  localparam int TRACK   = 28;  // plates on the column before a hold
+  localparam int TRACK   = 30;  // plates on the column before a hold
   localparam int STEPS   = 16;
   localparam int FINE    = 34;  // fine sample 0 is evaluated on this falling edge
   localparam int SAMPLES = 32;
@@ -49,7 +49,7 @@ module column_ctrl (
       quiet <= quiet + 1'b1;
 
   // An abort raises az at once but az_sync only on the next falling edge. Counting
-  // against az_sync makes a count restarted by an abort cover the full 28 clocks,
+  // against az_sync makes a count restarted by an abort cover the full 30 clocks,
   // wherever in the clock period the abort came.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
@@ -103,13 +103,15 @@ module column_ctrl (
       az_next = 1'b1;
   end
 
+  // Lock is held high through PD and reset, so rampnet keeps the S1 and S2 bootstrap capacitors
+  // charged however long the column sleeps. It falls on the first falling edge after pd_a.
   always_ff @(negedge clk or posedge abort)
     if (abort) begin
       busy   <= 1'b0;
       tick   <= '0;
       pin    <= 1'b1;
       az     <= 1'b1;
-      lock   <= 1'b0;
+      lock   <= 1'b1;
       step   <= '0;
       over   <= 1'b0;
       rise1  <= 1'b0;
@@ -164,6 +166,8 @@ module column_ctrl (
       end
       if (now == LOAD)
         busy <= 1'b0;
+    end else if (!pd_a) begin
+      lock <= 1'b0;
     end
 
   // TRACK AND CONVERT

@@ -1,42 +1,58 @@
 .subckt cmp G VREF AZ PD VBP VBN OUT VDDA VSS
 
 * CONTROL DRIVES
+* minimum inverters, each drives one switch gate
 XMazbn azb AZ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMazbp azb AZ VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.2 ps=2.2
 XMazn az_on azb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMazp az_on azb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.2 ps=2.2
-XMazdn azd az_on VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMazdp azd az_on VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.2 ps=2.2
 XMpdbn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMpdbp pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.2 ps=2.2
 
 * FIRST STAGE
-XMt tsrc VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMts tail PD tsrc VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail about 15 uA, a 12:4 copy of the bias PMOS diode; long channel for matching between the copies
+XMt tsrc VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* PD cut in series, wide so it drops under 20 mV
+XMts tail PD tsrc VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair in weak inversion, about 6 fF on G; its offset is stored on Cc
 XM1 d1 G tail tail sky130_fd_pr__pfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 o1 VREF tail tail sky130_fd_pr__pfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1:1 mirror, long for matching and low flicker noise
 XM3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM4 o1 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=2 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XM4d o1 o1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XCc a2 o1 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
+XM4 o1 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The gain (about 5) is set by this 150 kohm poly resistor and not by a diode. A diode load carries
+* the pair's imbalance current, so its gain moved with the input pair's offset and let 1/30 of that
+* offset through the auto-zero. The resistor carries no current when the pair is balanced.
+XR1 o1 d1 VSS sky130_fd_pr__res_high_po_0p35 l=140
+* Offset storage, about 150 fF: large against the AZ switch's charge. The switch needs no dummy, and
+* the common step it leaves (about 1 mV on G) is removed with the rest of the offset by the two-point
+* correction. Together with the second-stage gate it band-limits the first stage.
+XCc a2 o1 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 
 * SECOND STAGE
-XM5 n2 a2 s5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* M5 and M7 are equal, with equal currents, so stage three trips at the level that the auto-zero
+* leaves on n2. W = 1, L = 0.5 keeps their threshold mismatch near 7 mV, which the first stage divides by 5.
+XM5 n2 a2 s5 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5s s5 pdb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6 p6 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 5 uA, a copy of the bias PMOS diode; enough to slew n2 back within 25 ns after a large overdrive
+XM6 p6 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6s n2 PD p6 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* AZ switch, minimum width and short; its on-resistance sets the loop's unity gain near 400 MHz
 XMsw a2 az_on n2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMdum a2 azd a2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * THIRD STAGE
-XM7 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM8 p8 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* replica of the second stage, series switch included
+XM7 n3 n2 s7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7s s7 pdb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8 p8 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM8s n3 PD p8 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds n3 low in PD, so OUT sits at VSS
 XM3pd n3 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * OUTPUT
+* two minimum inverters square the edge for the logic's input buffer
 XMi1n n4 n3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMi1p n4 n3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.2 ps=2.2
 XMi2n OUT n4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMi2p OUT n4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.2 ps=2.2
-.ends
+.ends cmp

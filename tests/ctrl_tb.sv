@@ -148,7 +148,7 @@ module ctrl_tb;
   endtask
 
   function automatic bit sampling_state();
-    return pin === 1'b1 && az === 1'b1 && trk === 1'b1 && cnv === 1'b0 && lock === 1'b0;
+    return pin === 1'b1 && az === 1'b1 && trk === 1'b1 && cnv === 1'b0;
   endfunction
 
   // Checks every output after each clock edge against the timeline of a conversion
@@ -182,7 +182,7 @@ module ctrl_tb;
                      !(r >= 0.0 && r < 65.0),
                      !(r >= 0.5 && r < 65.0),
                      r >= 0.5 && r < 65.0,
-                     locked && r >= lock_at && r < 65.0,
+                     e < wake + T || (locked && r >= lock_at && r < 65.0),
                      r < 0.0 ? exp_valid : r >= 66.0,
                      r < 66.0 ? exp_code : code,
                      e < wake + 0.5 * T,
@@ -205,7 +205,7 @@ module ctrl_tb;
     while ($realtime + T / 2.0 < finish) begin
       @(clk);
       #1;
-      expect_outputs("idle", 1, 1, 1, 0, 0, exp_valid, exp_code, pa, f);
+      expect_outputs("idle", 1, 1, 1, 0, pa, exp_valid, exp_code, pa, f);
     end
   endtask
 
@@ -236,7 +236,7 @@ module ctrl_tb;
     exp_valid = 0;
     exp_code = '0;
     repeat (3) @(posedge clk);
-    #1 check(sampling_state() && valid === 1'b0 && code === 9'd0 && pd_a === 1'b1
+    #1 check(sampling_state() && lock === 1'b1 && valid === 1'b0 && code === 9'd0 && pd_a === 1'b1
              && fast === 1'b1, "state in reset");
     @(negedge clk);
     rst_n = 1'b1;
@@ -256,13 +256,13 @@ module ctrl_tb;
     real released, h, x;
     logic [8:0] d;
     reset_column(0, released);
-    h = released + 28.0 * T;
+    h = released + 30.0 * T;
     x = first;
     while (x <= last + 1.0e-9) begin
       x_next = x;
       follow(h, released, 1.0e9, d);
       expect_code(d, x, shift, tol);
-      h = h + 93.0 * T;
+      h = h + 95.0 * T;
       x = x + increment;
     end
   endtask
@@ -286,7 +286,7 @@ module ctrl_tb;
     follow(h, released, 1.0e9, d);
     expect_code(d, x, shift, tol);
     #0.5 pd = 1'b1;
-    #0.1 expect_outputs("PD after VALID", 1, 1, 1, 0, 0, 1, d, 1, 1);
+    #0.1 expect_outputs("PD after VALID", 1, 1, 1, 0, 1, 1, d, 1, 1);
     idle($realtime + 20.0 * T, 1, 1);
   endtask
 
@@ -311,12 +311,12 @@ module ctrl_tb;
     real inputs[5] = '{20.5, 490.5, 150.5, 380.5, 256.5};
     comparator(10.0, 0.0, 0.0, 0.0);
     reset_column(0, released);
-    h = released + 28.0 * T;
+    h = released + 30.0 * T;
     foreach (inputs[i]) begin
       x_next = inputs[i];
       follow(h, released, 1.0e9, d);
       expect_code(d, inputs[i], 0.0, 0);
-      h = h + 93.0 * T;
+      h = h + 95.0 * T;
     end
   endtask
 
@@ -325,7 +325,7 @@ module ctrl_tb;
     logic [8:0] d;
     comparator(delay_ns, tau_ns, 0.0, 0.0);
     reset_column(0, released);
-    h = released + 28.0 * T;
+    h = released + 30.0 * T;
     for (int i = 0; i < 120; i++) begin
       x = 500.0 + 0.1 * i;
       x_next = x;
@@ -335,7 +335,7 @@ module ctrl_tb;
         check(lock_at == 32.0 && lock_c1 === 1'b0,
               $sformatf("x = %0.3f lock at H+%0.1f with c1 %b, expected a forced lock with c1 low",
                         x, lock_at, lock_c1));
-      h = h + 93.0 * T;
+      h = h + 95.0 * T;
     end
   endtask
 
@@ -347,12 +347,12 @@ module ctrl_tb;
     foreach (models[m]) begin
       comparator(models[m][0], models[m][1], 0.0, 0.0);
       reset_column(0, released);
-      h = released + 28.0 * T;
+      h = released + 30.0 * T;
       foreach (inputs[i]) begin
         x_next = inputs[i];
         follow(h, released, 1.0e9, d);
         expect_code(d, inputs[i], 0.0, 0);
-        h = h + 93.0 * T;
+        h = h + 95.0 * T;
       end
     end
   endtask
@@ -363,7 +363,7 @@ module ctrl_tb;
     logic [8:0] d;
     comparator(10.0, 0.0, 0.0, 0.0);
     reset_column(0, released);
-    h = released + 28.0 * T;
+    h = released + 30.0 * T;
     x_next = x;
     follow(h, released, at, d);
     wait_until(h + at * T);
@@ -375,7 +375,7 @@ module ctrl_tb;
     logic [8:0] d;
     start_and_stop(200.5, at, h);
     pd = 1'b1;
-    #0.1 expect_outputs("PD abort", 1, 1, 1, 0, 0, 0, 9'd0, 1, 1);
+    #0.1 expect_outputs("PD abort", 1, 1, 1, 0, 1, 0, 9'd0, 1, 1);
     idle($realtime + 4.0 * T, 1, 1);
     @(negedge clk);
     pd = 1'b0;
@@ -390,13 +390,13 @@ module ctrl_tb;
     logic [8:0] d;
     start_and_stop(200.5, 20.3, h);
     rst_n = 1'b0;
-    #0.1 expect_outputs("RST_N abort", 1, 1, 1, 0, 0, 0, 9'd0, 1, 1);
+    #0.1 expect_outputs("RST_N abort", 1, 1, 1, 0, 1, 0, 9'd0, 1, 1);
     idle($realtime + 5.0 * T, 1, 1);
     @(negedge clk);
     rst_n = 1'b1;
     released = $realtime;
     x_next = 300.5;
-    follow(released + 28.0 * T, released, 1.0e9, d);
+    follow(released + 30.0 * T, released, 1.0e9, d);
     expect_code(d, 300.5, 0.0, 0);
   endtask
 
@@ -407,16 +407,16 @@ module ctrl_tb;
     logic [8:0] d, first;
     comparator(10.0, 0.0, 0.0, 0.0);
     reset_column(0, released);
-    h = released + 28.0 * T;
+    h = released + 30.0 * T;
     x_next = 100.5;
     follow(h, released, 1.0e9, first);
     expect_code(first, 100.5, 0.0, 0);
-    h = h + 93.0 * T;
+    h = h + 95.0 * T;
     x_next = 400.5;
     follow(h, released, -1.5, d);
     wait_until(h - 1.7 * T);
     pd = 1'b1;
-    #0.1 expect_outputs("PD before hold", 1, 1, 1, 0, 0, 1, first, 1, 1);
+    #0.1 expect_outputs("PD before hold", 1, 1, 1, 0, 1, 1, first, 1, 1);
     idle($realtime + 4.0 * T, 1, 1);
     @(negedge clk);
     pd = 1'b0;
@@ -440,7 +440,7 @@ module ctrl_tb;
     follow(h, released, -7.0, d);
     wait_until(h - 7.3 * T);
     pd = 1'b1;
-    #0.1 check(pd_a === 1'b1 && fast === 1'b1 && sampling_state(), "PD pulse during the wake");
+    #0.1 check(pd_a === 1'b1 && fast === 1'b1 && lock === 1'b1 && sampling_state(), "PD pulse during the wake");
     #1.9 pd = 1'b0;
     follow(h + 3.0 * T, h - 7.0 * T, 1.0e9, d);
     expect_code(d, 250.5, 0.0, 0);
@@ -499,9 +499,9 @@ module ctrl_tb;
     else if (name == "range")
       run_range();
     else if (name == "pd_h5")
-      run_pd_abort(5.2, 34.0);
+      run_pd_abort(5.2, 36.0);
     else if (name == "pd_h40")
-      run_pd_abort(40.7, 69.0);
+      run_pd_abort(40.7, 71.0);
     else if (name == "pd_decision")
       run_pd_decision();
     else if (name == "pd_glitch")
