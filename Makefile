@@ -1,11 +1,13 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+JOBS ?= 2
 CONFIG := signoff/rajramp_column.toml
 CORNER ?= tt
 STIMULI := $(foreach bench,function convert wake supply,build/stimulus/$(bench).spice)
 
-.PHONY: all test convert clean
+.PHONY: all test convert crossings mismatch layout plots clean
 
-all: build/column_ctrl.vvp $(STIMULI)
+all: build/column_ctrl.vvp $(STIMULI) layout
 
 build/column_ctrl.vvp: rtl/column_ctrl.sv
 	@mkdir -p build
@@ -14,14 +16,39 @@ build/column_ctrl.vvp: rtl/column_ctrl.sv
 build/stimulus/%.spice: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $* $@
 
+# The drawn core, from klayout.db.
+layout: build/layout/rampnet.gds build/layout/cmp.gds
+
+build/layout/rampnet.gds build/layout/cmp.gds &: layout/core.py
+	$(PYTHON_EXE) layout/core.py
+
+# Pictures in doc/, committed with their scripts.
+plots: doc/rampnet.png doc/cmp.png
+
+doc/rampnet.png doc/cmp.png: doc/%.png: layout/plot.py build/layout/%.gds
+	$(PYTHON_EXE) layout/plot.py $*
+
 # The eight DC inputs with the dark and full-scale points, converted at one corner.
 convert: all
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 	@cat build/signoff/rajramp_column.sim.convert/spec/convert/$(CORNER)/conversions.txt
 
+# Outside CI: the shortest bench of each block at the six corner crossings, and the convert bench
+# with five fixed mismatch seeds at tt. JOBS sets how many ngspice runs go at once.
+crossings: all
+	signoff run crossings/crossings.toml -j $(JOBS) --out build/crossings || status=$$?; \
+	cat build/crossings/spec/values.csv; exit $${status:-0}
+
+mismatch: all
+	signoff sim crossings/mismatch.toml convert --corner tt -j $(JOBS) --out build/mismatch || status=$$?; \
+	grep -H "^code_error_lsb" build/mismatch/spec/convert/tt_sample_*/post.log; exit $${status:-0}
+
+# Every configuration in signoff/: the drawn cells first, then the column.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
