@@ -44,10 +44,9 @@ xbc1 cmp1 0 0 vddd vddd c1 sky130_fd_sc_hd__buf_1
 xbc2 cmp2 0 0 vddd vddd c2 sky130_fd_sc_hd__buf_1
 
 * LEAKED START
-* The comparators' floating nodes start at 0 V, where a long PD leaves them; .ic holds them
-* there for the operating point only.
-.ic v(xcmp1.a2)=0 v(xcmp1.n2)=0 v(xcmp1.o1)=0 v(xcmp1.d1)=0
-.ic v(xcmp2.a2)=0 v(xcmp2.n2)=0 v(xcmp2.o1)=0 v(xcmp2.d1)=0
+* The comparators' first-stage outputs start at 0 V, where a long PD leaves them; .ic holds them
+* there for the operating point only. a2 and n2 are held on VBN through PD.
+.ic v(xcmp1.o1)=0 v(xcmp1.d1)=0 v(xcmp2.o1)=0 v(xcmp2.d1)=0
 
 .control
 set num_threads=1

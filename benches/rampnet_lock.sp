@@ -44,7 +44,7 @@ save v(xl1) v(xl2) v(xm1) v(xm2) v(xt1) v(xt2) v(low) v(mid) v(top)
 + v(xlow.g1) v(xmid.g1) v(xtop.g1) v(xlow.ref_on) v(xmid.ref_on) v(xtop.ref_on)
 + v(xlow.ramp_on) v(xmid.ramp_on) v(xtop.ramp_on)
 tran 0.05n 250n
-let worst = 1
+let worst = 1e9
 foreach node xl1 xm1 xt1
   meas tran before find v($node) at=49n
   meas tran after find v($node) at=100n
@@ -65,7 +65,7 @@ print x_shift_mv x2_step_mv
 * BREAK BEFORE MAKE
 * A switch counts as off once its gate is within 0.35 V of its source, below any threshold at
 * these corners, and as on from the same level. S3 to S6 have their sources near 0.5 V.
-let gap = 1
+let gap = 1e9
 foreach copy low mid top
   meas tran level find v({$copy}) at=49n
   let s1_level = level + 0.35

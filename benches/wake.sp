@@ -6,11 +6,10 @@ column wake, conversions held 100 ns after PD release against settled ones
 .csparam vhalf={vddd/2}
 .csparam tclk=10n
 
-* PD is high from the start. The comparators' floating nodes and both plates of the S1 and S2
+* PD is high from the start. The comparators' first-stage outputs and both plates of the S1 and S2
 * bootstrap capacitors start at 0 V, where power-up or a long PD leaves them; .ic holds them there
-* for the operating point only.
-.ic v(xcol.xcmp1.a2)=0 v(xcol.xcmp1.n2)=0 v(xcol.xcmp1.o1)=0 v(xcol.xcmp1.d1)=0
-.ic v(xcol.xcmp2.a2)=0 v(xcol.xcmp2.n2)=0 v(xcol.xcmp2.o1)=0 v(xcol.xcmp2.d1)=0
+* for the operating point only. a2 and n2 are held on VBN through PD, so they are left to it.
+.ic v(xcol.xcmp1.o1)=0 v(xcol.xcmp1.d1)=0 v(xcol.xcmp2.o1)=0 v(xcol.xcmp2.d1)=0
 .ic v(xcol.xramp.t1)=0 v(xcol.xramp.g1)=0 v(xcol.xramp.bs1)=0
 .ic v(xcol.xramp.t2)=0 v(xcol.xramp.g2)=0 v(xcol.xramp.bs2)=0
 

@@ -8,7 +8,7 @@ XMpdp pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=
 * IBIAS still flows in PD, so VBN and its filter capacitor never move.
 XMd0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCn IBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-* isolation from the comparator kick on the line, about 35 kohm like the PMOS line's
+* isolation of the NMOS line from what loads the port, about 35 kohm
 XMrn VBN VDDA IBIAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * PMOS LINE
@@ -19,7 +19,10 @@ XMp0 d0 vbpd VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 p
 * The diode is closed through this switch, so in PD the floating branch node d0 cannot pull the line.
 XMs2 d0 pdb vbpd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMs3 d0 PD vbpd VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XCp vbpd VDDA sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* about 200 fF: holds the line through PD with the refresh leg below. A larger one takes longer
+* to recover from the comparators' tail sources, which pull the line as they leave the linear
+* region when PD is released.
+XCp vbpd VDDA sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * REFRESH: a leg at about 1/17 of the branch current keeps vbpd at the branch's level through a PD
 * of any length (within 2 to 12 mV at the three corners). Same widths as XMm1 and XMp0 and long
 * channels, since narrow devices in this kit do not scale with W/L; two NMOS in series because one
@@ -28,9 +31,9 @@ XMq1 vbpd IBIAS q1 VSS sky130_fd_pr__nfet_01v8 W=2 L=12 ad=0.58 as=0.58 pd=4.58 
 XMq0 q1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMq2 vbpd vbpd VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The line sits at 0.45 to 0.8 V, too low for a PMOS pass gate to conduct (|Vth| about 1 V), so the
-* isolator is an NMOS with its gate on VDDA: about 35 kohm, which with the 170 fF of the comparator
+* isolator is an NMOS with its gate on VDDA: about 17 kohm, which with the 340 fF of the comparator
 * gates filters the line at 6 ns.
-XMrp VBP VDDA vbpd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMrp VBP VDDA vbpd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * FAST SETTLE
 * wide switches across the line isolators while FAST is high

@@ -17,31 +17,37 @@ XMts tail PD tsrc VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 p
 * input pair in weak inversion, about 6 fF on G; its offset is stored on Cc
 XM1 d1 G tail tail sky130_fd_pr__pfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 o1 VREF tail tail sky130_fd_pr__pfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 1:1 mirror, long for matching and low flicker noise
-XM3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM4 o1 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* The gain (about 5) is set by this 150 kohm poly resistor and not by a diode. A diode load carries
-* the pair's imbalance current, so its gain moved with the input pair's offset and let 1/30 of that
-* offset through the auto-zero. The resistor carries no current when the pair is balanced.
-XR1 o1 d1 VSS sky130_fd_pr__res_high_po_0p35 l=140
-* Offset storage, about 150 fF: large against the AZ switch's charge. The switch needs no dummy, and
-* the common step it leaves (about 1 mV on G) is removed with the rest of the offset by the two-point
-* correction. Together with the second-stage gate it band-limits the first stage.
+* 1:1 mirror. W/L = 3 keeps d1 low, which leaves the triode load below enough gate drive at
+* ss_cold to stay linear, and L = 1 keeps d1's capacitance small for speed.
+XM3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM4 o1 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The gain (about 7 at tt, 12 at ss_cold) is set by this NMOS in triode, about 200 kohm with its
+* gate on VDDA, and not by a diode. A diode load carries the pair's imbalance current, so its gain
+* moved with the input pair's offset and let 1/30 of that offset through the auto-zero. The
+* triode device carries no current when the pair is balanced. L = 8 keeps that leak small; a
+* shorter one gains less and doubles the offset difference.
+XMr1 o1 VDDA d1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XCc a2 o1 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 
 * SECOND STAGE
-* M5 and M7 are equal, with equal currents, so stage three trips at the level that the auto-zero
-* leaves on n2. W = 1, L = 0.5 keeps their threshold mismatch near 7 mV, which the first stage divides by 5.
+* M5 and M7 have the same length, so stage three trips close to the level that the auto-zero leaves
+* on n2. W = 1, L = 0.5 keeps their threshold mismatch near 7 mV, which the first stage divides by 7.
 XM5 n2 a2 s5 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5s s5 pdb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 5 uA, a copy of the bias PMOS diode; enough to slew n2 back within 25 ns after a large overdrive
-XM6 p6 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 4 uA, 3/4 of the bias PMOS diode: enough to slew n2 back within 25 ns after a large
+* overdrive. More current raises the auto-zero loop's unity gain and costs phase margin at ss_cold.
+XM6 p6 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM6s n2 PD p6 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* AZ switch, minimum width and short; its on-resistance sets the loop's unity gain near 400 MHz
+* AZ switch, minimum width and short: a wider one injects more charge onto a2
 XMsw a2 az_on n2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* In PD the AZ switch is closed and n2 is held on VBN, which sits within about 60 mV of n2's
+* operating level. Left floating, a2 and n2 drift far from it, and a2's return at wake kicked o1
+* by a volt through Cc, which the triode load then took longer than the wake to take back.
+XMph n2 PD VBN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * THIRD STAGE
-* replica of the second stage, series switch included
+* M7 is twice as wide as M5 and M8 carries 4/3 of M6's current, so n3 rests low during the
+* auto-zero and the output inverter draws no crossbar current
 XM7 n3 n2 s7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7s s7 pdb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM8 p8 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -64,6 +64,6 @@ xbpda lpda VSS VSS VDDD VDDD pd_a sky130_fd_sc_hd__buf_2
 xbfast lfast VSS VSS VDDD VDDD fast sky130_fd_sc_hd__buf_2
 
 * Bridge delays are set to 10 ps because XSPICE's 1 ns default would shift every switch edge.
-.model column_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=300p
+.model column_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 .model column_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
 .ends column

@@ -1,12 +1,14 @@
 .subckt rampnet RAMPC RAMPF VREF VREFH X1 X2 LOCK VDDA VSS
 
 * LOCK BUFFER
+* minimum inverters; lk drives only gates
 XMlan lockb LOCK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMlap lockb LOCK VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMlbn lk lockb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMlbp lk lockb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * LOCK DELAYED FOR THE BOTTOM-PLATE SWITCHES
+* L = 0.5 inverters put S3 and S4 about 0.4 ns behind S1 and S2
 XMdan lkd1 lk VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMdap lkd1 lk VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMdbn lkd lkd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -15,7 +17,7 @@ XMdcn lkdb lkd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 XMdcp lkdb lkd VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * NON-OVERLAP, S3/S4 against S5/S6
-* ref_on = NOR(lkd, ramp_late), ramp_on = NOR(lkdb, ref_late)
+* ref_on = NOR(lkd, ramp_late), ramp_on = NOR(lkdb, ref_late); series PMOS at twice the NMOS width
 XMr1a ref_on lkd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMr1b ref_on ramp_late VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMr1c pr1 lkd VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -26,12 +28,13 @@ XMr2c pr2 lkdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487
 XMr2d ramp_on ref_late pr2 VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMe1n ref_onb ref_on VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMe1p ref_onb ref_on VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMe2n ref_late ref_onb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMe2p ref_late ref_onb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* L = 1 inverters set the gap between S3/S4 off and S5/S6 on, 0.27 ns or more at ff_hot
+XMe2n ref_late ref_onb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe2p ref_late ref_onb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMe3n ramp_onb ramp_on VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMe3p ramp_onb ramp_on VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMe4n ramp_late ramp_onb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMe4p ramp_late ramp_onb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMe4n ramp_late ramp_onb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe4p ramp_late ramp_onb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * S1, S2 onto the staircase, open while LOCK is high
 * Bootstrapped: while the switch is on its gate sits about 1.5 V above RAMPC, because a plain
@@ -39,8 +42,11 @@ XMe4p ramp_late ramp_onb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244
 * switch is open, and the gate is then connected across it with its bottom on RAMPC. The bottom
 * is grounded only after the gate has fallen (lkd), so RAMPC never sees a path to VSS. XMoa keeps
 * the gate's discharge path within the 1.8 V rating.
+* S1: W = 4 with the boosted gate settles 4 pF to 0.03 LSB before the lock at ss_cold
 XMs1 X1 g1 RAMPC VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 150 fF, ten times the gate load it boosts
 XCb1 t1 bs1 sky130_fd_pr__cap_mim_m3_1 W=8.7 L=8.7
+* charge, ground and gate-transfer devices need no speed, so they are small
 XMc1 t1 g1 VDDA t1 sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
 XMb1 bs1 lkd VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
 XMi1 bs1 g1 RAMPC VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
@@ -62,27 +68,33 @@ XMoa2 g2 VDDA gm2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2
 XMob2 gm2 lk VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
 
 * LOCK INJECTION DUMMIES
+* three quarters of S1's width: half its channel charge plus the larger swing of lk on the overlaps
 XMd1 X1 lk X1 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMd2 X2 lk X2 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * S3, S4 to the references, S5, S6 to the fine ramp
+* W = 2 settles 4 pF through them and the 200 ohm source within a clock at ss_cold
 XMs3 bot1 ref_on VREF VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs4 bot2 ref_on VREFH VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs5 bot1 ramp_on RAMPF VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs6 bot2 ramp_on RAMPF VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* C1, C2: four 0.5 pF units each, top plate on X
+* C1, C2: eight 0.5 pF units each, top plate on X. 4 pF keeps the fine-range gain loss to
+* the X load (about 25 fF) near 0.6%, which is 0.2 LSB at a coarse boundary.
 XC11 X1 bot1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 XC12 X1 bot1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 XC13 X1 bot1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 XC14 X1 bot1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+XC15 X1 bot1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+XC16 X1 bot1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+XC17 X1 bot1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+XC18 X1 bot1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 XC21 X2 bot2 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 XC22 X2 bot2 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 XC23 X2 bot2 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 XC24 X2 bot2 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-
-* WIRE LOADS
-* bottom plates run under the capacitor array, about 60 um of metal 3
-cwb1 bot1 VSS 6f
-cwb2 bot2 VSS 6f
+XC25 X2 bot2 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+XC26 X2 bot2 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+XC27 X2 bot2 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+XC28 X2 bot2 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 .ends rampnet
