@@ -38,7 +38,8 @@ says so, and its row is in ``signoff/pending``.
      - rampnet switches S1, S2 then S3, S4 then S5, S6 from one LOCK input with its own
        break-before-make, within about 2 ns.
      - convert at the full-scale points and function at x = 490.5, met at the three
-       corners (signoff run, schematic). The break-before-make gap itself is not measured.
+       corners; the gaps are measured by rampnet_lock and held at 0.2 ns by the project's row
+       ``bbm_gap`` (see D4).
    * - R4
      - high
      - Hold sequence on one edge. S_p, auto-zero, S_in and S_h switch together, and the
@@ -50,8 +51,8 @@ says so, and its row is in ``signoff/pending``.
      - high
      - Offset row margin. 0.4 mV a comparator fails the 0.6 mV row with a chance of 30%.
      - 0.3 mV a comparator referred to X, S_p included; Cs = 100 fF; gate load at most 10 fF.
-     - offset bench, 20 seeds at tt: 0.28 mV sigma of the difference (signoff run,
-       schematic).
+     - offset bench, 20 seeds: 0.074 mV sigma of the difference at tt, 0.161 mV at ss_cold and
+       0.134 mV at ff_hot (signoff run of 2026-12-23, extracted core).
    * - R6
      - high
      - Wake chain. The bias lines and auto-zero are not settled 100 ns after PD falls.
@@ -65,31 +66,34 @@ says so, and its row is in ``signoff/pending``.
      - Code-error budget missed the CMP1 against CMP2 difference, which the two-point
        correction never sees.
      - Budget lines for the systematic handover and the mismatch difference.
-     - convert (systematic part), offset bench (mismatch part). The model DNL is not
-       built yet.
+     - convert (systematic part), offset bench (mismatch part), the boundary budget in
+       the linearity note (see D2). The model DNL is not built yet.
    * - R8
      - medium
      - Fine-range gain. The X load on C1 gives a DNL step at every coarse boundary.
      - X load at most 18 fF, first-stage gain about 8, small input pair.
-     - Model DNL and agreement, not built yet.
+     - fine_gain bench and the project's row ``boundary_step`` (0.19 to 0.22 LSB on the
+       extracted core, see D2); model DNL and agreement, not built yet.
    * - R9
      - medium
      - CPU time. One conversion takes about 30 s.
      - One ngspice process a bench and corner; the first netlist timed before bench sizes
        are fixed.
-     - CI wall time, in the README: 557 s on 8 cores from a clean clone; one conversion
-       about 28 s of ngspice time.
+     - CI wall time, in the README; one conversion takes about 36 s of ngspice time with the
+       extracted core.
    * - R10
      - medium
      - PD or RST_N during a conversion; PD tied low from reset.
      - PD or RST_N returns ctrl to sampling at once with VALID low; a conversion starts on
-       levels, PD low 10 clocks and plates on the column 28 clocks.
+       levels, PD low 10 clocks and plates on the column 30 clocks.
      - Icarus bench: PD at H + 5, H + 40, RST_N in a conversion, PD low from reset.
    * - R11
      - low
      - Continuous mode with 24 clocks of sampling leaves 0.2 LSB of a full-scale change.
-     - 28 clocks.
-     - function bench (continuous mode).
+     - 30 clocks. 28 clocks left 0.13 LSB at ss_cold with the MIM capacitors at their high
+       corner, measured by the sh_track bench.
+     - sh_track, project row ``track_error`` at most 0.1 LSB: 0.083 LSB at ss_cold (signoff
+       run of 2026-12-23).
    * - R12
      - low
      - Noise stretch. Cs = 50 fF gives 314 to 385 uV of kT/C alone.
@@ -153,15 +157,102 @@ says so, and its row is in ``signoff/pending``.
      - After power-up or a long PD the bootstrap capacitors of S1 and S2 have not been
        charged, so the first conversion runs with plain 1.8 V gates on S1 and S2, and at
        ss_cold its top codes can read short.
-     - None yet. Holding LOCK high during PD would charge the capacitors before every
-       wake.
-     - Not covered. The wake bench converts x = 100.5 and 400.5, below the level where a
-       plain gate fails.
+     - LOCK is held high through PD and reset (see D1).
+     - wake bench, conversion at x = 495.875 from discharged capacitors (see D1).
    * - S4
      - low
      - S_in is a plain CMOS switch. Near 0.8 V at ss_cold both of its devices are close to
        their thresholds, as S1's were, so the plan's 2 kohm limit is probably missed.
-     - None needed for the codes. The input plates track through 20 kohm for 28 clocks,
-       and S_in's charge never reaches G once S_p is open.
-     - function and convert at ss_cold, met. The on-resistance itself is not measured.
-
+     - None needed for the codes. S_in's charge never reaches G once S_p is open, and the
+       plates' recovery is set by the column's 20 kohm (see D3).
+     - sh_track bench: 29 kohm at 0.8 V at ss_cold, against the plan's 2 kohm.
+   * - D1
+     - high
+     - A row read after a frame gap starts with the S1 and S2 bootstrap capacitors
+       discharged. A conversion at x = 495.875 held 100 ns after PD from that state read 511 at
+       ss_cold against 500 from the settled state, because the capacitors only charged at that
+       conversion's own lock.
+     - LOCK is held high through PD and reset and falls one clock after PD is released, so the
+       capacitors are charged before every wake.
+     - wake bench, first conversion at x = 495.875 from discharged capacitors and comparators:
+       no code shift at tt and ss_cold, 1 LSB at ff_hot, where the limit is 1 LSB (signoff run of
+       2026-12-23, extracted core).
+   * - D2
+     - high
+     - Codes below a coarse boundary pass from CMP1 to CMP2, so their DNL is the fine-gain
+       step plus the half-step shortfall plus the offset difference: 1.5 LSB at three sigma on the
+       first landing.
+     - C1 and C2 at 4 pF, a comparator whose first stage is loaded by an NMOS in triode, with
+       150 fF offset storage and a third stage built like the second, and a capacitor array that keeps each X line between its own bottom plates.
+     - Linearity note: 0.45 to 0.74 LSB at plus three sigma, 0.37 to 0.66 LSB at minus three
+       sigma. Project rows ``boundary_step`` (at most 0.33 LSB) and ``offset_budget`` (at most
+       0.18 mV sigma, 20 seeds at each corner). The delay spread, the third term, is measured with
+       20 seeds outside CI and held by no row. The 0.5 LSB stretch is missed at ss_cold and
+       ff_hot.
+   * - D3
+     - medium
+     - S_in's on-resistance near 0.8 V at ss_cold was unmeasured.
+     - Measured. It is 29 kohm at 0.8 V at ss_cold against the plan's 2 kohm, and adds about
+       0.015 LSB to the plate recovery. The recovery itself, set by the column, needed 30 clocks
+       of tracking (see R11).
+     - sh_track bench: s_in_kohm printed, ``track_error`` row at most 0.1 LSB.
+   * - D4
+     - medium
+     - rampnet's break-before-make gaps were unmeasured, and the one between S3/S4 off and
+       S5/S6 on was 0.20 ns at tt once measured.
+     - The inverters that set it have L = 1 instead of 0.5.
+     - rampnet_lock bench, project row ``bbm_gap`` at least 0.2 ns: 0.68 ns at ff_hot on the
+       extracted layout.
+   * - D5
+     - low
+     - cmp.spice gave no reason for any device size.
+     - A reason beside each device or group in every block.
+     - Reading.
+   * - D6
+     - low
+     - benches/cmp_step.sp ran in no configuration.
+     - It is the bench of the project's rows ``cmp_delay`` (15 mV step, at most 13 ns) and
+       ``cmp_fine_delay`` (5 to 20 ns). Its 2 mV step is now taken beyond the comparator's own
+       trip level.
+     - signoff run: 10.9 to 12.7 ns and 12.2 to 17.6 ns on the extracted comparator.
+   * - D7
+     - low
+     - A comment gave 10 ps bridge delays where the falling one was 300 ps, and the offset
+       difference appeared as three different figures.
+     - Both bridge delays are 10 ps, as the comment says (function bench unchanged at tt). The
+       offset difference is given once, in R5, with its run.
+     - Reading.
+   * - C1
+     - low
+     - The two comparators share the PMOS bias line, and one comparator's output edge kicks it
+       through its third-stage current source. When both trip within a few nanoseconds, the
+       second is delayed by up to 40 ns.
+     - None in the circuit. The two never decide together in the fine phase, because X2 sits
+       half a step below X1. In the coarse phase CMP2's decisions are not used, and a delayed
+       CMP1 decision is a late lock, which CMP2 covers. The offset bench makes them trip apart.
+     - offset bench (staggered trips).
+   * - C2
+     - low
+     - The drawn comparator is about twice as slow as its schematic, mostly from wiring on its
+       second- and third-stage outputs. The 15 mV delay is 12.7 ns at ff_hot against 13 ns, and
+       with mismatch some seeds reach 14 ns.
+     - None yet; a two-row layout would shorten those wires. The nominal delay rows are met, a late
+       coarse decision is a late lock that CMP2 covers, and the code error holds on the extracted
+       core.
+     - cmp_step bench, rows ``cmp_delay`` and ``cmp_fine_delay``; convert on the extracted core
+       (0.43 to 0.59 LSB).
+   * - C3
+     - medium
+     - The comparators' tail sources leave the linear region when PD is released and pull the
+       PMOS bias line. With the drawn comparator the bias took 72 to 74 ns to settle within 2%.
+     - The line's filter capacitor is 200 fF instead of 800 fF and its isolator about 17 kohm
+       instead of 35 kohm, so the line recovers faster.
+     - bias_wake: 45.9 to 56.4 ns on the extracted comparator (signoff run of 2026-12-23).
+   * - C4
+     - high
+     - With the comparator's triode load, a2 and n2 floating in PD came back far from their level
+       at wake and kicked o1 by a volt, which the load could not take back within the wake. The
+       first conversion from PD read 7 LSB high at ss_cold and the code error reached 2.1 LSB.
+     - n2, and a2 through the closed AZ switch, are held on VBN through PD.
+     - convert (first conversion from PD) and wake at the three corners: code error 0.43 to
+       0.59 LSB (signoff run of 2026-12-23).

@@ -79,3 +79,146 @@ Three fixes were tried, each with the convert or rampnet lock bench at all three
   capacitor that charges while the switch is open. This is the design now. With the
   3 um dummies, X1 moves by -0.22 to +0.58 mV at lock over the three levels and corners,
   and the code error is 0.48 to 0.73 LSB at the three corners.
+
+Offset of the input pair through the auto-zero
+----------------------------------------------
+
+With C1 and C2 at 4 pF the offset difference of CMP1 and CMP2 was 0.39 mV sigma over 20 seeds
+at tt, which alone gives 1.0 LSB of DNL at three sigma below a coarse boundary. A sensitivity run
+(a 5 mV source in series with each gate in turn) showed that two thirds of it came from the input
+pair and the mirror, whose offset the auto-zero should have stored. The first-stage load was a
+diode that carried the pair's imbalance current, so the stage's gain moved with the pair's offset,
+and the residual at the second stage (the AZ switch's charge and the third stage's trip point)
+was divided by a gain that differed from copy to copy. The load is now a linear element across a
+1:1 mirror, which carries no current when the pair is balanced, Cc is 150 fF instead of 30 fF, and
+the third stage is built like the second, so it trips close to the level that the auto-zero
+leaves. The current figure, with its run, is in the
+design review (case R5).
+
+Comparator slowed by long second-stage devices
+----------------------------------------------
+
+The first comparator with the linear load used W = 2, L = 1 devices in its second and third stages
+for matching. It recovered from a large overdrive so slowly that a 2 mV step took 43 ns at tt,
+because the second stage slews its output node through 2.5 uA. The stages now use W = 1,
+L = 0.5 devices and 5 uA.
+
+Bias wake lost to a crossbar current
+------------------------------------
+
+With the third stage an exact copy of the second, its output sat mid-rail during the auto-zero
+and the output inverter drew a crossbar current that followed every millivolt of the bias line.
+The comparator supply current took 76 ns to settle within 2% after PD. The third-stage NMOS is
+now twice as wide as its copy, so its output rests low during the auto-zero (48 to 54 ns at the
+three corners).
+
+Offset bench with both comparators tripping together
+----------------------------------------------------
+
+The offset bench drove X1 and X2 from one slow ramp, so both comparators tripped within a few
+nanoseconds of each other. In one seed of twenty CMP2 tripped first, and its output edge kicked
+the shared PMOS bias line through the third-stage current source and delayed CMP1 by 40 ns, which
+read as 0.41 mV of offset difference. In a conversion the two never decide together in the fine
+phase, since X2 sits half a step below X1. The bench now locks, so X2 crosses the input about
+0.6 us before X1, and reads each trip point on X.
+
+Full-scale conversion after a long PD
+-------------------------------------
+
+A conversion at x = 495.875 held 100 ns after PD, starting from discharged S1 and S2 bootstrap
+capacitors, read 511 at ss_cold against 500 from the settled state. The capacitors only charge
+while LOCK is high, which after power-up or a long PD happens first at the lock of that
+conversion, so S1 ran with a plain gate and X1 never reached the top step. LOCK is now held high
+through PD and reset and falls one clock after PD is released, so the capacitors are charged
+before every wake. The wake bench now starts this conversion from the discharged state (no code
+shift at the three corners).
+
+Break-before-make at its limit
+------------------------------
+
+The new measurement of rampnet's gaps gave 0.20 ns between S3/S4 off and S5/S6 on at tt, and less
+at ff_hot. The two inverters that set the gap now have L = 1 instead of 0.5 (0.27 ns or more at
+ff_hot).
+
+Plate tracking at ss_cold
+-------------------------
+
+The input plates returned from X to the column with a full-scale difference were 0.13 LSB off
+after 28 clocks at ss_cold, against a budget of 0.1 LSB. Most of it is the column's own recovery
+through 20 kohm with the MIM capacitors at their high corner, and S_in (29 kohm at 0.8 V at
+ss_cold) adds about 0.015 LSB. The plates now track for 30 clocks (0.083 LSB).
+
+Lock shift from wiring in the first rampnet layout
+--------------------------------------------------
+
+The first extraction moved the lock shift from -0.08 to -0.55 mV at tt. X1's track ran between
+S1's two gate lines and beside the dummy's lk lines, and g1 falls about 2.6 V when S1 opens. The X
+tracks now run at the bottom of the channel with VSS beside them.
+
+Half step lost to coupling in the capacitor array
+-------------------------------------------------
+
+The first array routed X1 and X2 lines side by side, with 13.7 fF from X1 to X2 and 12 fF from
+each X to the other capacitor's bottom plate, and 11.5 fF from each X to VSS. At lock these pull
+X1 down with X2 and hold X2 up, so X2 sat 15.73 LSB below X1 and the boundary step on the extracted
+core was 0.47 LSB. Each X line now runs on metal 4 with its own bottom plate beside it and under
+it, and no X line is beside the other net. The cross couplings are gone, X to static nets is
+2.3 fF, and the boundary step is 0.21 to 0.22 LSB.
+
+Comparator slowed by its wiring
+-------------------------------
+
+The drawn comparator is about twice as slow as its schematic: the 15 mV delay went from 4.6 to
+9.8 ns and the fine delay from 10 to 16 ns at tt, mostly from wiring on n2 and n3. Reordering the
+row brought n2 from 7.2 to 5.1 fF and n3 from 12.8 to 9.2 fF. Both delay rows are met on the
+extracted cell, but a 2 mV step now takes 32 ns at tt against the plan's 30 ns.
+
+Tail current off in the drawn comparator
+----------------------------------------
+
+The first comparator layout drew the 12 um tail source as six 2 um fingers and gave 17.1 uA
+where the schematic gives 12.3 uA. Fingers of 2, 4 and 12 um fall in different model bins, so they
+do not track the 4 um bias diode. The tail and the third-stage source are now drawn as 4 um
+fingers, the width of the diode. The second-stage source is one 3 um device in schematic and
+layout alike, and gives 0.79 of the diode's current where its width alone would give 0.75.
+
+Shorts from the first wiring helper
+-----------------------------------
+
+The first rampnet layout shorted X1 to X2 and then bot1 to bot2. The straight-wire helper extended
+each end by half the width, so a short stub reached into the next line. Wire ends are now flush
+and stubs are drawn as plain boxes.
+
+Mirror dummies on d1
+--------------------
+
+Dummy transistors at the ends of the first-stage mirror, with source and drain on d1 and the gate
+on VSS, were not dropped by LVS, and with the gate on d1 they would have added about 25 fF to d1.
+The dummies are now poly lines beyond the diffusion, tied to VSS.
+
+Poly resistor outside the device set
+------------------------------------
+
+The first linear load of the comparator was a 150 kohm res_high_po_0p35, which is not one of the
+specification's devices (nfet_01v8, pfet_01v8 and cap_mim_m3_1). It is now an NMOS in triode with
+its gate on VDDA (W = 0.42, L = 8). Three things followed from it:
+
+- Its resistance rises at ss_cold, where the first stage gains about 12 instead of 7, and the
+  auto-zero loop's phase margin fell to 57 deg. The second stage's source went from 5 to 4 uA
+  (W = 3), which lowers the loop's unity gain (71 deg or more at ss_cold on the extracted cell).
+- Near threshold at ss_cold the triode device is not linear, and the offset difference there
+  rose to 0.24 mV sigma. The mirror is now W = 3, L = 1 instead of L = 2, so d1 sits lower and the
+  load has more gate drive. A W = 9, L = 2 mirror did the same but slowed the drawn comparator past
+  its delay rows with the capacitance on d1.
+- An L = 4 load kept the phase margin without the other changes but doubled the offset
+  difference.
+
+First conversion after power-up at ss_cold
+------------------------------------------
+
+With the triode load the first conversion of the convert bench, which starts from the operating
+point with PD high, read 19 against 12 for the same input later, and the code error at ss_cold
+reached 2.1 LSB. In PD a2 and n2 floated (the operating point put them at -0.67 V), and at wake a2's
+return to its level kicked o1 up by about a volt through Cc. The triode load, nearly off at that
+level, took longer than the wake to bring o1 back. An NMOS switch now holds n2, and a2 through the
+closed AZ switch, on VBN through PD, within about 60 mV of their operating level.

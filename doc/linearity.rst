@@ -1,0 +1,126 @@
+Linearity at a coarse boundary
+==============================
+
+Codes just below a coarse boundary are where the DNL limit (0.8 LSB, 0.5 LSB stretch) is hardest
+to meet. An input a few LSB below the boundary at 32k locks one step late, because CMP1 has too
+little overdrive to decide in the 15 ns before the lock flop samples it. CMP1 then never falls in
+the fine window and CMP2, half a step lower, gives the code. Above the boundary CMP1 decides again.
+The codes therefore pass from CMP1 to CMP2 at a point a few LSB below the boundary (the lower
+handover) and back to CMP1 at the boundary (the upper handover). Every offset that CMP1 and CMP2
+do not share lands in the code at a handover.
+
+Terms
+-----
+
+We write g for the fine-range gain (the share of the fine ramp that reaches X through C1 against
+the load on X), h for the step, in LSB, by which X2 sits below X1 after lock, and Delta for the
+offset of CMP2 against CMP1, in LSB, at the fine-ramp slope. Working the code edges of both
+comparators through a late lock gives
+
+- lower handover: DNL = 16 (1 - g) + (16 - h) + Delta,
+- upper handover: DNL = (h - 16 g) - Delta.
+
+The two systematic parts add up to 32 (1 - g), the share of a coarse step that the fine window
+misses. With X2 placed exactly 16 g below X1 all of it would sit at the lower handover. The
+mismatch part Delta enters both with opposite signs, so the worst code is the lower handover at
+Delta = +3 sigma.
+
+Delta has two parts. The offset bench reads each comparator's trip point on a ramp of 30 mV/us
+after lock, with X2 crossing the input 0.6 us before X1, so that each decides alone as in a
+conversion. The fine ramp is four times faster, so the spread of the comparator delay adds
+(117 - 30) uV/ns times the delay sigma of the difference. The delay sigma of one comparator is
+0.49 ns at tt, 0.41 ns at ss_cold and 1.25 ns at ff_hot
+(``signoff sim signoff/rajramp_column.toml cmp_step --corner C --samples 20``, extracted
+comparator, 2026-12-23). No row of the sign-off holds this part; the project's rows hold the
+boundary step and the offset bench's sigma.
+
+Figures
+-------
+
+From ``signoff run signoff/rajramp_column.toml`` on 2026-12-23, with rampnet and cmp extracted from
+their layouts (capacitance only) and sh and bias as schematics. The fine_gain bench locks two
+slices, at 0.2375 V and at 0.8 V. Each term below is the worse slice, and the boundary step is the
+worse slice's sum. The offset sigma is over 20 fixed seeds (rows offset_diff and offset_budget).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - fine-range gain g (X1)
+     - 0.9902
+     - 0.9912
+     - 0.9893
+   * - 16 (1 - g), LSB
+     - 0.16
+     - 0.14
+     - 0.17
+   * - 16 - h, LSB
+     - 0.05
+     - 0.05
+     - 0.05
+   * - boundary step (row boundary_step), LSB
+     - 0.20
+     - 0.19
+     - 0.22
+   * - h - 16 g (upper handover), LSB
+     - 0.10 to 0.13
+     - 0.08 to 0.11
+     - 0.11 to 0.14
+   * - offset difference, sigma, mV
+     - 0.074
+     - 0.161
+     - 0.134
+   * - delay spread at the fine slope, sigma, mV
+     - 0.060
+     - 0.051
+     - 0.154
+   * - Delta, sigma, mV (both parts)
+     - 0.095
+     - 0.169
+     - 0.204
+   * - 3 sigma of Delta, LSB
+     - 0.24
+     - 0.43
+     - 0.52
+   * - worst boundary DNL at +3 sigma, LSB
+     - 0.45
+     - 0.62
+     - 0.74
+   * - worst boundary DNL at -3 sigma, LSB
+     - 0.37
+     - 0.54
+     - 0.66
+
+The boundary DNL is within the 0.8 LSB limit at both ends of plus and minus three sigma at every
+corner, with 0.06 LSB to spare at ff_hot. The 0.5 LSB stretch is met at tt only. The project's
+rows hold the boundary step at most 0.33 LSB and the offset difference at most 0.18 mV sigma at
+each corner. The real-number model takes the same terms and judges DNL over every code.
+
+How it was closed
+-----------------
+
+The first landing had 2 pF capacitors and a diode-loaded first stage in each comparator. Block
+runs at tt gave g = 0.9845 (a boundary step of 0.49 LSB) and an offset difference of 0.39 mV sigma,
+so the lower handover reached 1.5 LSB at three sigma. The changes, in order:
+
+- C1 and C2 went to 4 pF (eight 0.5 pF units each), which halved the boundary step on the
+  schematic (0.25 LSB). X1 then settles through S1 to about 2.4 mV short of the staircase level at
+  lock at ss_cold. That shortfall is common to every code, and the two-point correction removes it.
+- The comparator's first stage got a linear load (an NMOS in triode), its offset storage went
+  from 30 to 150 fF, and its third stage was built like the second (see the design failure
+  notes). The offset difference fell to 0.07 to 0.16 mV sigma.
+- The first drawn capacitor array coupled X1 to X2 and each X to the other bottom plate, which
+  raised the boundary step to 0.47 LSB on the extracted core. The re-routed array keeps each X line
+  between its own bottom plates (0.19 to 0.22 LSB).
+
+Other terms
+-----------
+
+- The lock shift of X1 and X2 (rampnet_lock, -0.07 to +0.09 mV over the three levels and corners)
+  is common to both, and its level dependence is held by the row lock_shift.
+- The CMP1 and CMP2 offsets themselves (about 0.4 to 1.2 mV, mostly the charge of the AZ switch)
+  and the fine delay (12 to 18 ns, against the 10 ns that fine sampling one clock late cancels)
+  move every code alike, and the two-point correction removes them.

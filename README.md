@@ -19,7 +19,7 @@ and runs in the transistor benches as RTL in ngspice's d_cosim with Icarus.
                |      |      |     |                        |
            +---+------+------+-----+---+               +----+----+
            |          rampnet          |               |   bias  |
-           |  S1..S6, C1 = C2 = 2 pF   |               +--+---+--+
+           |  S1..S6, C1 = C2 = 4 pF   |               +--+---+--+
            +-----+---------------+-----+          VBP,VBN |   |
                  X1              X2                        |   |
            +-----+---------------+-----+    G1   +------+  |   |
@@ -52,35 +52,54 @@ and runs in the transistor benches as RTL in ngspice's d_cosim with Icarus.
 
 ## Results
 
-Figures come from `signoff run signoff/rajramp_column.toml` on the schematic (no
-layout is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C) and
-ff_hot (ff, 1.89 V, 85 C), run on 2026-12-22. Every figure is from the schematic with
-estimated wire loads, since no layout is drawn yet. The worst corner is given.
+Figures come from `signoff run signoff/rajramp_column.toml` on 2026-12-23, at the corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C) and ff_hot (ff, 1.89 V, 85 C). The core, rampnet and
+both comparators, is drawn, and its extracted netlist (capacitance only) is simulated in every
+bench that uses it. sh and bias are schematics with estimated wire loads, and so are the wires
+between blocks. The worst corner is given.
 
-| Row | Limit | Result | Worst corner |
-|---|---|---|---|
-| Raw code error, back-to-back conversions (function) | at most 8 LSB | 1 LSB | tt |
-| Code error at the 8 DC inputs after two-point correction (convert) | at most 1.5 LSB | 0.73 LSB | ff_hot |
-| Code valid after hold (convert) | at most 68 clocks | 66.0 clocks | tt |
-| Code shift of a conversion held 100 ns after PD release (wake) | at most 1 LSB | 0 LSB | all |
-| Analog power-down current (supply) | at most 2 uA at ff_hot | 0.88 uA | ff_hot |
-| Analog active power (supply) | at most 200 uW at tt | 49 uW | tt |
-| CMP1-CMP2 offset difference, sigma of 20 seeds (offset) | at most 0.6 mV | 0.39 mV | tt |
-| Auto-zero loop phase margin (stability) | at least 60 deg | 83 deg | ss_cold |
-| Bias within 2% after PD release (bias_wake) | at most 60 ns | 43 ns | ss_cold |
-| Comparator input-referred noise, .noise estimate (noise, stretch) | at most 400 uV | 322 uV | ff_hot |
-| S1 off before a staircase edge (function, project row) | at least 3 ns | 5.0 ns | tt |
-| Downward shift of X1 at lock (rampnet_lock, project row) | at most 0.59 mV | 0.22 mV | ff_hot |
-| DNL, INL (model), model against transistors (agreement) | | not built yet | |
+| Row | Limit | Result | Worst corner | Netlist |
+|---|---|---|---|---|
+| Raw code error, back-to-back conversions (function) | at most 8 LSB | 5 LSB | ss_cold | extracted core |
+| Code error at the 8 DC inputs after two-point correction (convert) | at most 1.5 LSB | 0.59 LSB | ff_hot | extracted core |
+| Code valid after hold (convert) | at most 68 clocks | 66.0 clocks | all | extracted core |
+| Code shift of a conversion held 100 ns after PD release (wake) | at most 1 LSB | 1 LSB | ss_cold, ff_hot | extracted core |
+| Analog power-down current (supply) | at most 2 uA at ff_hot | 0.93 uA | ff_hot | extracted core |
+| Analog active power (supply) | at most 200 uW at tt | 86.3 uW | tt | extracted core |
+| CMP1-CMP2 offset difference, sigma of 20 seeds (offset) | at most 0.6 mV | 0.074 mV | tt | extracted core |
+| Auto-zero loop phase margin (stability) | at least 60 deg | 73.8 deg | ss_cold | extracted cmp |
+| Bias within 2% after PD release (bias_wake) | at most 60 ns | 56.4 ns | ss_cold | extracted cmp |
+| Comparator input-referred noise, .noise estimate (noise, stretch) | at most 400 uV | 270 uV | ff_hot | extracted cmp |
+| DNL, INL (model), model against transistors (agreement) | | not built yet | | |
 
-The rows in `signoff/pending` are still open: the real-number model and the linearity
-rows it judges, the model's agreement with the transistors, the logic bench and the
-OpenROAD flow of the control logic, the layout of the core, the planted faults and the
-datasheet.
+The project's own rows hold the budgets that the rows above rest on:
 
-One conversion of the column (93 clocks, 0.93 us) takes about 28 s of ngspice time on
-one thread here: the function bench at tt, five conversions in 4.8 us, took 145 s. The
-whole CI run, pytest and the whole sign-off from a clean clone, took 557 s on 8 cores.
+| Row | Limit | Result | Worst corner | Netlist |
+|---|---|---|---|---|
+| S1 off before a staircase edge (function) | at least 3 ns | 4.78 ns | ss_cold | extracted core |
+| Downward shift of X1 at lock (rampnet_lock) | at least -0.59 mV | -0.07 mV | ff_hot | extracted rampnet |
+| Break-before-make gaps in rampnet (rampnet_lock) | at least 0.2 ns | 0.68 ns | ff_hot | extracted rampnet |
+| Input plates 30 clocks after a full-scale return (sh_track) | at most 0.1 LSB | 0.083 LSB | ss_cold | extracted core |
+| Comparator delay after a 15 mV step (cmp_step) | at most 13 ns | 12.7 ns | ff_hot | extracted cmp |
+| Comparator delay on the fine ramp (cmp_step) | 5 to 20 ns | 12.2 to 17.6 ns | tt | extracted cmp |
+| Systematic DNL step below a coarse boundary (fine_gain) | at most 0.33 LSB | 0.22 LSB | ff_hot | extracted core |
+| CMP1-CMP2 offset difference at every corner, 20 seeds (offset) | at most 0.18 mV | 0.161 mV | ss_cold | extracted core |
+
+The boundary DNL that these give, 0.45 to 0.74 LSB at three sigma, is worked out in the note
+"Linearity at a coarse boundary", and the runs at the corner crossings and with mismatch, outside
+CI, in the note "Corner crossings and mismatch", both in doc/.
+
+The drawn cells each have a configuration of their own, signoff/rampnet.toml and signoff/cmp.toml,
+which check DRC in KLayout's deck and Magic's full rules, LVS with Magic and Netgen, and one row on
+the extracted cell (lock_shift and az_stability). Both end SIGNOFF PASS.
+
+![rampnet](doc/rampnet.png)
+
+![cmp](doc/cmp.png)
+
+The rows in `signoff/pending` are still open: the real-number model and the linearity rows it
+judges, the model's agreement with the transistors, the logic bench and the OpenROAD flow of the
+control logic, the planted faults of the model and the logic, and the datasheet.
 
 ## Use
 
@@ -93,12 +112,23 @@ make convert
 make test
 ```
 
-`make convert CORNER=ss_cold` converts at another corner.
+`make convert CORNER=ss_cold` converts at another corner. `make test` runs `signoff run` on
+every configuration in signoff/, the drawn cells first. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws rampnet and cmp with layout/core.py into build/layout/ |
+| `make plots` | writes the layout pictures in doc/ with layout/plot.py |
+| `make crossings` | the shortest bench of each block at the six corner crossings, outside CI |
+| `make mismatch` | the convert bench at tt with five fixed mismatch seeds, outside CI |
+
+`JOBS=4` lets the last two run four ngspice processes at a time.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, along with
-ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints a
+ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python's klayout module (which draws
+the core) and the Magic and Netgen that signoff runs for DRC and LVS. `signoff run` prints a
 verdict on its last line. Only SIGNOFF PASS means the column is signed off. SIGNOFF OPEN
 means that every check that failed is listed in `signoff/pending`, with its reason.
 
@@ -107,9 +137,11 @@ means that every check that failed is listed in `signoff/pending`, with its reas
 | Folder | Contents |
 |---|---|
 | spice/ | bias, sh, rampnet, cmp and the column netlist |
+| layout/ | klayout.db script of the core and the script of its pictures |
 | rtl/ | column_ctrl |
 | benches/ | ngspice decks, their stimulus generator and post script |
 | measure/ | code error, raw error, latency and wake shift, in Python |
-| tests/ | pytest of the measurements and the Icarus test of column_ctrl |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review and design failure notes |
+| tests/ | pytest of the measurements, the Icarus test of column_ctrl, planted faults |
+| signoff/ | configurations, the locked limits and the pending list |
+| crossings/ | configurations of the runs outside CI |
+| doc/ | design review, linearity budget, crossings, design failure notes, layout pictures |
