@@ -79,8 +79,8 @@ says so, and its row is in ``signoff/pending``.
      - CPU time. One conversion takes about 30 s.
      - One ngspice process a bench and corner; the first netlist timed before bench sizes
        are fixed.
-     - CI wall time, in the README; one conversion takes about 36 s of ngspice time with the
-       extracted core.
+     - CI wall time, in the README (630 s on 8 cores, clean clone of 2026-12-23); one
+       conversion takes about 36 s of ngspice time with the extracted core.
    * - R10
      - medium
      - PD or RST_N during a conversion; PD tied low from reset.

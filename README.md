@@ -97,6 +97,11 @@ the extracted cell (lock_shift and az_stability). Both end SIGNOFF PASS.
 
 ![cmp](doc/cmp.png)
 
+`bash .ci/run` on a clean clone with an empty HOME (pytest, then `signoff run` on the three
+configurations) took 630 s of wall time on 8 cores on 2026-12-23: 69 tests passed with one
+expected failure, rampnet and cmp ended SIGNOFF PASS and the column SIGNOFF OPEN with only its
+pending rows open.
+
 The rows in `signoff/pending` are still open: the real-number model and the linearity rows it
 judges, the model's agreement with the transistors, the logic bench and the OpenROAD flow of the
 control logic, the planted faults of the model and the logic, and the datasheet.
