@@ -137,8 +137,8 @@ Break-before-make at its limit
 ------------------------------
 
 The new measurement of rampnet's gaps gave 0.20 ns between S3/S4 off and S5/S6 on at tt, and less
-at ff_hot. The two inverters that set the gap now have L = 1 instead of 0.5 (0.27 ns or more at
-ff_hot).
+at ff_hot. The two inverters that set the gap now have L = 1 instead of 0.5: 0.68 ns or more at
+ff_hot in the signoff run of 2026-12-23, on the extracted rampnet.
 
 Plate tracking at ss_cold
 -------------------------

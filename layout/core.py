@@ -1,3 +1,6 @@
+"""Draws rampnet and cmp from the kit's rules with klayout.db and writes build/layout/rampnet.gds and
+build/layout/cmp.gds (or the folder given)."""
+
 import sys
 from pathlib import Path
 
@@ -303,12 +306,24 @@ def nwell(canvas, left, bottom, right, top):
     canvas.box("nwell", left - WELL_ENCLOSURE, bottom - WELL_ENCLOSURE, right + WELL_ENCLOSURE, top + WELL_ENCLOSURE)
 
 
-def mim(canvas, x0, y0, side):
+def mim(canvas, x0, y0, side, top):
     """A cap_mim_m3_1 with capm's lower left corner at (x0, y0). Its bottom plate reaches PLATE_SIDE
-    beyond capm on the left and right for via2. Returns the x of the via2 and via3 columns."""
+    beyond capm on the left and right for via2; its top plate is taken up by a via3 column under a
+    met4 strap at the side top (0 left, 1 right). Returns the x of the via2 columns and of the strap."""
     canvas.box("capm", x0, y0, x0 + side, y0 + side)
     canvas.box("met3", x0 - PLATE_SIDE, y0 - PLATE_END, x0 + side + PLATE_SIDE, y0 + side + PLATE_END)
-    return (x0 - PLATE_SIDE + 0.2, x0 + side + PLATE_SIDE - 0.2), (x0 + 0.45, x0 + side - 0.45)
+    strap = (x0 + 0.45, x0 + side - 0.45)[top]
+    count = int((side - 0.9) / 0.5) + 1
+    for index in range(count):
+        canvas.rect("via3", strap, y0 + 0.45 + index * 0.5, 0.2, 0.2)
+    canvas.box("met4", strap - 0.2, y0 + 0.25, strap + 0.2, y0 + 0.65 + (count - 1) * 0.5)
+    return (x0 - PLATE_SIDE + 0.2, x0 + side + PLATE_SIDE - 0.2), strap
+
+
+def merge_implants(canvas):
+    """Implants, npc and wells merged where closer than their spacing."""
+    for layer in ("nsdm", "psdm", "npc", "nwell"):
+        canvas.replace(layer, canvas.region(layer).merged().sized(190).sized(-190))
 
 
 def spacing(left, right):
@@ -625,12 +640,8 @@ def rampnet(layout):
         island = sign * edge
         x0 = island + sign * 1.6 - near * BOOT_CAP
         y0 = TRACK_Y - 0.16
-        plate, top_plate = mim(canvas, x0, y0, BOOT_CAP)
-        count = int((BOOT_CAP - 0.9) / 0.5) + 1
-        for index in range(count):
-            canvas.rect("via3", top_plate[near], y0 + 0.45 + index * 0.5, 0.2, 0.2)
-        canvas.box("met4", top_plate[near] - 0.2, y0 + 0.25, top_plate[near] + 0.2, y0 + 0.65 + (count - 1) * 0.5)
-        wire(canvas, "met4", top_plate[near], track_y[top_net], island, track_y[top_net], 0.5)
+        plate, strap = mim(canvas, x0, y0, BOOT_CAP, near)
+        wire(canvas, "met4", strap, track_y[top_net], island, track_y[top_net], 0.5)
         via(canvas, island, track_y[top_net], "met3", "met4")
         landings.append((island, top_net, "via2"))
         landings.append((plate[near], bottom_net, "via2"))
@@ -646,9 +657,7 @@ def rampnet(layout):
     for net in PORTS + PROBED:
         canvas.label("met2", net, (min(ends[net]) + max(ends[net])) / 2, track_y[net])
 
-    # implants and npc merged where closer than their spacing
-    for layer in ("nsdm", "psdm", "npc", "nwell"):
-        canvas.replace(layer, canvas.region(layer).merged().sized(190).sized(-190))
+    merge_implants(canvas)
     return cell
 
 
@@ -666,12 +675,8 @@ def cmp(layout):
     # The island is 1.6 um from capm, so that it clears the bottom plate by the 1.2 um of capm.2b.
     island = min(x for x, _, net in pins if net == "a2") - 0.2
     x0, y0 = island - 1.6 - CMP_CAP, base + PLATE_END
-    _, top_plate = mim(canvas, x0, y0, CMP_CAP)
-    count = int((CMP_CAP - 0.9) / 0.5) + 1
-    for index in range(count):
-        canvas.rect("via3", top_plate[1], y0 + 0.45 + index * 0.5, 0.2, 0.2)
-    canvas.box("met4", top_plate[1] - 0.2, y0 + 0.25, top_plate[1] + 0.2, y0 + 0.65 + (count - 1) * 0.5)
-    wire(canvas, "met4", top_plate[1], y0 + 0.45, island, y0 + 0.45, 0.5)
+    _, strap = mim(canvas, x0, y0, CMP_CAP, 1)
+    wire(canvas, "met4", strap, y0 + 0.45, island, y0 + 0.45, 0.5)
     via(canvas, island, y0 + 0.45, "met3", "met4")
     wire(canvas, "met3", island, track_y["a2"] - 0.2, island, y0 + 0.45, 0.4)
     wire(canvas, "met3", x0 + 0.3, track_y["o1"] - 0.2, x0 + 0.3, y0, 0.4)
@@ -681,9 +686,7 @@ def cmp(layout):
     for net in CMP_PORTS + CMP_PROBED:
         canvas.label("met2", net, (min(ends[net]) + max(ends[net])) / 2, track_y[net])
 
-    # implants and npc merged where closer than their spacing
-    for layer in ("nsdm", "psdm", "npc", "nwell"):
-        canvas.replace(layer, canvas.region(layer).merged().sized(190).sized(-190))
+    merge_implants(canvas)
     return cell
 
 

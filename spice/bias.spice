@@ -1,20 +1,25 @@
 .subckt bias IBIAS PD FAST VBP VBN VDDA VSS
 
 * PD DRIVE
+* minimum inverter, drives only the series cuts
 XMpdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMpdp pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
 
 * INPUT DIODE
 * IBIAS still flows in PD, so VBN and its filter capacitor never move.
+* W/L = 2, long channel for matching with XMm1
 XMd0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 800 fF, the NMOS line's filter
 XCn IBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * isolation of the NMOS line from what loads the port, about 35 kohm
 XMrn VBN VDDA IBIAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * PMOS LINE
+* 1:1 copy of XMd0, 5 uA into the PMOS diode
 XMm1 m1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* branch cut in series during PD
+* branch cut in series during PD, W = 1 to drop a few mV
 XMs1 d0 pdb m1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS diode, W = 4 L = 1: the comparators' sources copy it at 12:4, 3:4 and 4:4
 XMp0 d0 vbpd VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The diode is closed through this switch, so in PD the floating branch node d0 cannot pull the line.
 XMs2 d0 pdb vbpd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

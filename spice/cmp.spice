@@ -27,16 +27,20 @@ XM4 o1 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 p
 * triode device carries no current when the pair is balanced. L = 8 keeps that leak small; a
 * shorter one gains less and doubles the offset difference.
 XMr1 o1 VDDA d1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* Cc about 150 fF stores the offset. Raised from 30 fF, it divides the AZ switch's charge, whose
+* mismatch between CMP1 and CMP2 lands whole in the DNL below a coarse boundary.
 XCc a2 o1 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 
 * SECOND STAGE
 * M5 and M7 have the same length, so stage three trips close to the level that the auto-zero leaves
 * on n2. W = 1, L = 0.5 keeps their threshold mismatch near 7 mV, which the first stage divides by 7.
 XM5 n2 a2 s5 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PD cut in series, wide enough to drop a few mV
 XM5s s5 pdb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * about 4 uA, 3/4 of the bias PMOS diode: enough to slew n2 back within 25 ns after a large
 * overdrive. More current raises the auto-zero loop's unity gain and costs phase margin at ss_cold.
 XM6 p6 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* PD cut in series, wide enough to drop a few mV
 XM6s n2 PD p6 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * AZ switch, minimum width and short: a wider one injects more charge onto a2
 XMsw a2 az_on n2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -49,8 +53,10 @@ XMph n2 PD VBN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd
 * M7 is twice as wide as M5 and M8 carries 4/3 of M6's current, so n3 rests low during the
 * auto-zero and the output inverter draws no crossbar current
 XM7 n3 n2 s7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PD cut in series, as XM5s
 XM7s s7 pdb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM8 p8 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PD cut in series, as XM6s
 XM8s n3 PD p8 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds n3 low in PD, so OUT sits at VSS
 XM3pd n3 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4

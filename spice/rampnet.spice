@@ -8,7 +8,7 @@ XMlbn lk lockb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 XMlbp lk lockb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * LOCK DELAYED FOR THE BOTTOM-PLATE SWITCHES
-* L = 0.5 inverters put S3 and S4 about 0.4 ns behind S1 and S2
+* L = 0.5 inverters turn S3 and S4 off 1.2 ns or more after S1 and S2 (at ff_hot, the fastest corner)
 XMdan lkd1 lk VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMdap lkd1 lk VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMdbn lkd lkd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -26,9 +26,10 @@ XMr2a ramp_on lkdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.1
 XMr2b ramp_on ref_late VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMr2c pr2 lkdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMr2d ramp_on ref_late pr2 VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* minimum inverters start the late chains
 XMe1n ref_onb ref_on VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMe1p ref_onb ref_on VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* L = 1 inverters set the gap between S3/S4 off and S5/S6 on, 0.27 ns or more at ff_hot
+* L = 1 inverters set the gaps between S3/S4 and S5/S6, 0.68 ns or more at ff_hot
 XMe2n ref_late ref_onb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMe2p ref_late ref_onb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMe3n ramp_onb ramp_on VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -56,6 +57,7 @@ XMzn1 z1 lockb bs1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=
 XMoa1 g1 VDDA gm1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
 XMob1 gm1 lk VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
 
+* S2 and its bootstrap, the same as S1's so X1 and X2 see the same charge at lock
 XMs2 X2 g2 RAMPC VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCb2 t2 bs2 sky130_fd_pr__cap_mim_m3_1 W=8.7 L=8.7
 XMc2 t2 g2 VDDA t2 sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2

@@ -1,6 +1,7 @@
 .subckt sh VIN X1 X2 G1 G2 VREF TRK CNV PIN VDDA VSS
 
 * CONTROL INVERSION
+* minimum inverters; each output drives a few minimum gates
 XMtib trkb TRK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMtip trkb TRK VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
 XMcib cnvb CNV VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -30,7 +31,8 @@ XMl2n h_late h_onb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 
 XMl2p h_late h_onb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.2 ps=2.2
 
 * COPY 1
-* S_in: about 1 kohm over 0.2..0.8 V at ss_cold
+* S_in: CMOS, 1 kohm at 0.2 V rising to 29 kohm at 0.8 V at ss_cold, where both devices are near
+* threshold. Through it and the column's 20 kohm the plates still settle to 0.1 LSB in 30 clocks.
 XMin1n VIN in_on b1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin1p VIN in_onb b1 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * S_h: small, it sits on X. Its NMOS is in an isolated p-well tied to X, so it conducts at the
@@ -44,7 +46,7 @@ XMp1p G1 pinb VREF VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd
 * Cs 100 fF, bottom plate on the driven input side
 XCs1 G1 b1 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
-* COPY 2
+* COPY 2, the same as copy 1 so both plates see the same switches
 XMin2n VIN in_on b2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin2p VIN in_onb b2 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMh2n X2 h_on b2 X2 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
