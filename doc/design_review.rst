@@ -79,7 +79,7 @@ says so, and its row is in ``signoff/pending``.
      - CPU time. One conversion takes about 30 s.
      - One ngspice process a bench and corner; the first netlist timed before bench sizes
        are fixed.
-     - CI wall time, in the README (630 s on 8 cores, clean clone of 2026-12-23); one
+     - CI wall time, in the README (630 s and 659 s on 8 cores, clean clones of 2026-12-23); one
        conversion takes about 36 s of ngspice time with the extracted core.
    * - R10
      - medium

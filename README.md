@@ -72,6 +72,9 @@ between blocks. The worst corner is given.
 | Comparator input-referred noise, .noise estimate (noise, stretch) | at most 400 uV | 270 uV | ff_hot | extracted cmp |
 | DNL, INL (model), model against transistors (agreement) | | not built yet | | |
 
+`signoff run` notes the stretch row noise as "met on the schematic". The cells file of that bench
+in the same run holds cmp as extracted by Magic, which is what the table says.
+
 The project's own rows hold the budgets that the rows above rest on:
 
 | Row | Limit | Result | Worst corner | Netlist |
@@ -98,8 +101,8 @@ the extracted cell (lock_shift and az_stability). Both end SIGNOFF PASS.
 ![cmp](doc/cmp.png)
 
 `bash .ci/run` on a clean clone with an empty HOME (pytest, then `signoff run` on the three
-configurations) took 630 s of wall time on 8 cores on 2026-12-23: 69 tests passed with one
-expected failure, rampnet and cmp ended SIGNOFF PASS and the column SIGNOFF OPEN with only its
+configurations) took 630 s and 659 s of wall time on 8 cores in its two runs of 2026-12-23: both
+times 69 tests passed with one expected failure, rampnet and cmp ended SIGNOFF PASS and the column SIGNOFF OPEN with only its
 pending rows open.
 
 The rows in `signoff/pending` are still open: the real-number model and the linearity rows it
