@@ -3,9 +3,9 @@ PYTHON_EXE ?= $(PYTHON)
 JOBS ?= 2
 CONFIG := signoff/rajramp_column.toml
 CORNER ?= tt
-STIMULI := $(foreach bench,function convert wake supply,build/stimulus/$(bench).spice)
+STIMULI := $(foreach bench,function convert wake supply agreement,build/stimulus/$(bench).spice)
 
-.PHONY: all test convert crossings mismatch layout plots clean
+.PHONY: all test convert crossings mismatch layout plots flow clean
 
 all: build/column_ctrl.vvp $(STIMULI) layout
 
@@ -22,11 +22,18 @@ layout: build/layout/rampnet.gds build/layout/cmp.gds
 build/layout/rampnet.gds build/layout/cmp.gds &: layout/core.py
 	$(PYTHON_EXE) layout/core.py
 
-# Pictures in doc/, committed with their scripts.
-plots: doc/rampnet.png doc/cmp.png
+# Pictures in doc/, committed with their scripts. doc/plots.py also reads the model bench's run
+# folders of the last signoff run, and fails while they are missing.
+plots: doc/rampnet.png doc/cmp.png build/waveform/spec/waveform/tt/waveform.txt
+	$(PYTHON_EXE) doc/plots.py
 
 doc/rampnet.png doc/cmp.png: doc/%.png: layout/plot.py build/layout/%.gds
 	$(PYTHON_EXE) layout/plot.py $*
+
+# One conversion at tt on the extracted core, outside CI, for doc/conversion.png.
+build/waveform/spec/waveform/tt/waveform.txt: benches/waveform.sp build/stimulus/waveform.spice build/column_ctrl.vvp \
+		build/layout/rampnet.gds build/layout/cmp.gds $(wildcard spice/*.spice)
+	signoff sim crossings/waveform.toml waveform --corner tt --out build/waveform
 
 # The eight DC inputs with the dark and full-scale points, converted at one corner.
 convert: all
@@ -42,6 +49,10 @@ crossings: all
 mismatch: all
 	signoff sim crossings/mismatch.toml convert --corner tt -j $(JOBS) --out build/mismatch || status=$$?; \
 	grep -H "^code_error_lsb" build/mismatch/spec/convert/tt_sample_*/post.log; exit $${status:-0}
+
+# The stock OpenROAD flow on column_ctrl, in build/flow.
+flow:
+	$(PYTHON) flow/flow.py
 
 # Every configuration in signoff/: the drawn cells first, then the column.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -31,13 +31,19 @@ def function():
     return dict(holds=holds, xs=xs, roles=["input"] * len(xs), pd=[], end=holds[-1] + 80 * CLOCK)
 
 
-def convert():
+def gated(xs, roles):
     """One power-gated conversion per input, PD raised after VALID and released 10 clocks before the hold."""
-    xs = DARK + INPUTS + FULL
-    roles = ["dark"] * 4 + ["input"] * 8 + ["full"] * 4
     holds = [FIRST_HOLD + GATED * CLOCK * n for n in range(len(xs))]
     pd = [(0.0, holds[0] - 10 * CLOCK)] + [(h + 68 * CLOCK, h + GATED * CLOCK - 10 * CLOCK) for h in holds[:-1]]
     return dict(holds=holds, xs=xs, roles=roles, pd=pd, end=holds[-1] + 80 * CLOCK)
+
+
+def convert():
+    return gated(DARK + INPUTS + FULL, ["dark"] * 4 + ["input"] * 8 + ["full"] * 4)
+
+
+def agreement():
+    return gated(INPUTS, ["input"] * 8)
 
 
 def wake():
@@ -72,7 +78,14 @@ def supply():
     return dict(holds=holds, xs=xs, roles=["input"] * 3, pd=[(start, start + 1.3e-6)], end=start + 1.3e-6)
 
 
-SCHEDULES = {"function": function, "convert": convert, "wake": wake, "supply": supply}
+def waveform():
+    """One power-gated conversion at the bottom of segment 10, where both comparators fall in the fine phase."""
+    hold = FIRST_HOLD
+    return dict(holds=[hold], xs=[289.3], roles=["input"], pd=[(0.0, hold - 10 * CLOCK)], end=hold + 80 * CLOCK)
+
+
+SCHEDULES = {"function": function, "convert": convert, "wake": wake, "supply": supply, "waveform": waveform,
+             "agreement": agreement}
 
 
 # WAVEFORMS

@@ -101,8 +101,8 @@ Seed N is ``.option seed=N``.
 Results at the crossings
 ------------------------
 
-``make crossings JOBS=4`` on 2026-12-23, 8 min 49 s on four cores, on the final netlists of this
-change: rampnet and cmp extracted from their layouts, sh and bias as schematics. Every row is met at
+``make crossings JOBS=4`` on 2026-12-23, 7 min 33 s on four cores, after S3 and S4 were widened to
+W = 8: rampnet and cmp extracted from their layouts, sh and bias as schematics. Every row is met at
 every crossing.
 
 .. list-table::
@@ -118,12 +118,12 @@ every crossing.
      - ff_hot_rc_high
    * - function (LSB)
      - at most 8
-     - 3
-     - 7
-     - 3
      - 1
-     - 3
-     - 3
+     - 2
+     - 1
+     - 0
+     - 1
+     - 1
    * - s1_margin (ns)
      - at least 3
      - 4.82
@@ -134,12 +134,12 @@ every crossing.
      - 4.86
    * - lock_shift (mV)
      - at least -0.59
-     - 0.108
-     - -0.075
-     - -0.086
-     - 0.040
-     - 0.108
-     - -0.047
+     - 0.212
+     - 0.044
+     - 0.062
+     - 0.174
+     - 0.227
+     - 0.070
    * - az_stability (deg)
      - at least 60
      - 91.7
@@ -166,19 +166,19 @@ every crossing.
      - 0.072
    * - offset_diff (mV)
      - printed
-     - -0.0047
-     - -0.0016
-     - 0.0002
+     - -0.0039
+     - -0.0014
+     - -0.0001
+     - -0.0038
      - -0.0040
-     - -0.0043
-     - 0.0001
+     - 0.0002
    * - cmp1_offset (mV)
      - printed
-     - 0.051
-     - 0.029
+     - 0.052
+     - 0.030
      - 0.261
      - 0.419
-     - 0.130
+     - 0.129
      - 0.350
    * - cmp2_offset (mV)
      - printed
@@ -186,7 +186,7 @@ every crossing.
      - 0.031
      - 0.261
      - 0.423
-     - 0.135
+     - 0.133
      - 0.350
    * - s_in_resistance (kohm)
      - printed
@@ -197,8 +197,9 @@ every crossing.
      - 29.46
      - 2.11
 
-Every block works at every crossing. The codes of the function bench read high by 1 to 7 LSB,
-an offset that the two-point correction removes. The phase margin of the auto-zero loop is lowest
+Every block works at every crossing. The codes of the function bench read within 2 LSB of
+floor(x); before S3 and S4 were widened they read 1 to 7 LSB high, because the bottom plates were
+still settling when the lock froze X1 (see the design failure notes). The phase margin of the auto-zero loop is lowest
 at ss_cold_rc_low (73.2 deg), where the comparator's triode load has its least gate drive. The
 offset figures are without mismatch: both comparators trip within 5 uV of each other.
 

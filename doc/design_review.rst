@@ -23,7 +23,8 @@ says so, and its row is in ``signoff/pending``.
        after the comparator was seen above the input, and a forced lock with CMP1 never
        seen above gives 511. Full-scale calibration at x = 496.
      - Icarus bench of ``column_ctrl`` (x = 500 to 511.9, x = 529, late comparator);
-       convert bench full-scale points. Model DNL over codes 505 to 510 is not built yet.
+       convert bench full-scale points; model DNL over every code. Code 510 is empty at ff_hot
+       (DNL -1) because the drawn comparator decides 2 mV too slowly at the top step (see M2).
    * - R2
      - high
      - Lock on the staircase edge. S1 and S2 open while the staircase moves and take part
@@ -67,13 +68,15 @@ says so, and its row is in ``signoff/pending``.
        correction never sees.
      - Budget lines for the systematic handover and the mismatch difference.
      - convert (systematic part), offset bench (mismatch part), the boundary budget in
-       the linearity note (see D2). The model DNL is not built yet.
+       the linearity note (see D2), and the model's DNL at minus three sigma, zero and plus three
+       sigma of the difference: at most 0.56 LSB at ss_cold and ff_hot (see case 2).
    * - R8
      - medium
      - Fine-range gain. The X load on C1 gives a DNL step at every coarse boundary.
      - X load at most 18 fF, first-stage gain about 8, small input pair.
      - fine_gain bench and the project's row ``boundary_step`` (0.19 to 0.22 LSB on the
-       extracted core, see D2); model DNL and agreement, not built yet.
+       extracted core, see D2); the model takes each copy's gain from its own slice runs, and its
+       codes agree with the transistors' within 1 LSB (agreement bench).
    * - R9
      - medium
      - CPU time. One conversion takes about 30 s.
@@ -104,15 +107,21 @@ says so, and its row is in ``signoff/pending``.
      - S_p opened half a clock before the auto-zero leaves 39% of its injection unstored
        (first stage at 30 MHz). Every code reads about 3 LSB high and x = 508 to 512 all
        give 511, which no row saw.
-     - S_p opens three clocks before the hold. The model bench is to fail when the corrected
-       transitions into codes 1 and 511 are more than 1.5 LSB from x = 1 and 511.
-     - Icarus bench checks pin against the timeline; the model check is not built yet.
+     - S_p opens three clocks before the hold. The model bench prints how far the two-point
+       correction puts the edges of codes 1 and 511 from x = 1 and 511, and the project's row
+       ``model_range`` holds it to 1.5 LSB. The first model runs found the same fault from another
+       cause, the bottom plates still settling at the lock (see M1).
+     - Icarus bench checks pin against the timeline; model bench, ``model_range`` at ss_cold and
+       ff_hot, and the planted fault ``rampnet_bottom_switch_one_finger``.
    * - 2
      - medium
      - DNL budget holds one sigma of CMP1-CMP2 offset, so about 16% of columns exceed
        0.8 LSB below a coarse boundary, and one seed of the right sign passes the row.
-     - The model is to run its DNL with both offset signs at three sigma and report the worst.
-     - Model bench, not built yet.
+     - The model bench runs its DNL and INL at minus three sigma, zero and plus three sigma of the
+       CMP1-CMP2 difference, with sigma from 20 seeded slice runs at its own corner (both
+       comparators with their sampling side, at the fine-ramp slope), and reports the worst.
+     - Model bench: sigma 0.145 mV at ss_cold and 0.129 mV at ff_hot; largest DNL 0.56 LSB at
+       both corners, at minus three sigma (``signoff sim`` runs of 2026-12-23).
    * - 3
      - medium
      - Bias filter capacitors leak during a long PD, and the wake benches never start
@@ -256,3 +265,20 @@ says so, and its row is in ``signoff/pending``.
      - n2, and a2 through the closed AZ switch, are held on VBN through PD.
      - convert (first conversion from PD) and wake at the three corners: code error 0.43 to
        0.59 LSB (signoff run of 2026-12-23).
+   * - M1
+     - high
+     - Every code read 2 to 3.5 LSB high on the transistors, so after correction the top 4 LSB
+       of the input range gave 511 (case 1 by another cause). Each staircase step pushed the bottom
+       plates up, and S3, S4 at W = 2 had not let them settle back when the lock froze X1.
+     - S3 and S4 at W = 8, S5 and S6 at W = 4 (see the design failure notes).
+     - Model bench, row ``model_range``: 1.27 LSB at ss_cold, 0.77 LSB at ff_hot; convert bench
+       dark codes 8 for x = 7.6 to 8.4 at ss_cold.
+   * - M2
+     - medium
+     - At the top step a CMP1 decision at 1 to 2 mV must come within about two clocks, and no later
+       lock can cover a slow one. With the drawn comparator (47 ns for 2 mV at ff_hot) code 510 is
+       empty at ff_hot and half as wide as the others at ss_cold, and the column reads 511 from
+       x = 508.5 at ff_hot.
+     - None found. Four attempts on the comparator and rampnet are recorded in the design failure
+       notes; the comparator needs about twice its small-signal speed at ff_hot.
+     - Model bench, row ``dnl_min`` at ff_hot: -1 LSB, listed in ``signoff/pending``.

@@ -222,3 +222,43 @@ reached 2.1 LSB. In PD a2 and n2 floated (the operating point put them at -0.67 
 return to its level kicked o1 up by about a volt through Cc. The triode load, nearly off at that
 level, took longer than the wake to bring o1 back. An NMOS switch now holds n2, and a2 through the
 closed AZ switch, on VBN through PD, within about 60 mV of their operating level.
+
+Bottom plates still settling at the lock
+----------------------------------------
+
+The first model runs put every code 2 to 3.5 LSB high on the transistors (convert bench, dark inputs
+at x = 8 read 10 to 11 at tt and ss_cold), so the two-point correction placed code 511's lower edge
+near x = 507 and the top 4 LSB of the range were lost. No row saw it, because the code error is
+taken after that correction. Each staircase step pushes the bottom plates of C1 and C2 up through
+the capacitors, and they settle back to VREF and VREFH through S3, S4 and the references' 200 ohm.
+With S3 and S4 at W = 2 (about 1.1 kohm at ss_cold) bot1 was still 3.8 mV above VREF when the lock
+froze X1, and X1 ended 5 mV below the staircase level. S3 and S4 are now W = 8 and S5, S6 W = 4. X1
+now locks 1.2 to 1.8 mV low at ss_cold (model_slice runs), the dark inputs read 8 (convert bench,
+ss_cold, 2026-12-23) and the corrected edge of code 511 lies within 1.3 LSB of x = 511 at every
+corner (project row ``model_range``).
+
+Codes 509 and 510 at ff_hot
+---------------------------
+
+At the top step no later lock exists, so an input a few LSB below 0.8 V must be decided by CMP1
+within about two clocks at 1 to 2 mV of overdrive, before the fine ramp takes X1 back below the
+input. The drawn comparator needs 47 ns for 2 mV at ff_hot (27 ns on its schematic). A column run
+of eight inputs from x = 508.5 to 510.5 at ff_hot, outside CI, read 511 for all of them, and code
+510 is empty in the model (DNL -1).
+Code 510 needs the comparator's step delay at small overdrive, d = a + K / overdrive, with K at
+most about 55 ns mV (model sweeps of codes 505 to 511 with the ff_hot parameters); the drawn
+comparator has K = 80 ns mV at ff_hot, 53 at tt and 39 at ss_cold. Attempts, each with
+``benches/cmp_step.sp`` at ff_hot on the extracted comparator:
+
+- S3 and S4 widened (the note above): X1 locks higher, but the margin that CMP1 must decide on at
+  the top step is set by the code, not by X1's level, and code 510 stays empty.
+- Third-stage source XM8 from W = 4 to 6 (8 uA): 2 mV delay 48.2 ns against 47.0 ns.
+- First-stage triode load from L = 8 to 16 (more gain): 2 mV delay 42.4 ns, but the 15 mV delay
+  rose to 14.2 ns, past the project's 13 ns row.
+- XM7 and XM8 at half width, which halves the gate load on n2, the node that integrates a small
+  overdrive: 2 mV delay 39.2 ns (K = 60 ns mV), 15 mV delay 13.4 ns, past the 13 ns row.
+
+Without any wiring at all the extracted comparator reaches K = 45 ns mV, about the limit, and the
+wiring on n2 alone costs 13 ns of the 2 mV delay. Closing the row needs a comparator with about
+twice the small-signal speed at ff_hot, or a layout with almost no wire on n2. The row stays in
+``signoff/pending`` with its figure.

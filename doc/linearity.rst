@@ -124,3 +124,46 @@ Other terms
 - The CMP1 and CMP2 offsets themselves (about 0.4 to 1.2 mV, mostly the charge of the AZ switch)
   and the fine delay (12 to 18 ns, against the 10 ns that fine sampling one clock late cancels)
   move every code alike, and the two-point correction removes them.
+
+The model over every code
+-------------------------
+
+The model bench (``benches/model_bench.py``) simulates the blocks at its corner on the extracted
+core and takes the model's parameters from those runs: three column slices locked at 0.2375, 0.5
+and 0.8 V (``benches/model_slice.sp``) give the lock error of X1, the half step, both fine-range
+gains and each comparator's trip on the fine ramp, and ``benches/cmp_step.sp`` gives the fine delay
+and the step delay at 15 and 2 mV. Twenty seeded runs of the 0.5 V slice give sigma of the CMP2
+trip against CMP1's at the fine-ramp slope, so it holds the delay spread as well as the offsets.
+The model, with column_ctrl's RTL, then converts x = -8 to 520 in steps of 1/16 LSB, three times:
+with CMP2's offset at minus three sigma, zero and plus three sigma. DNL is taken from the widths of
+codes 1 to 510 and INL from the transitions into codes 1 to 511, both on the scale of the same
+two-point correction that the code error uses. The figures are the worst of the three sweeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - sigma of the trip difference, mV
+     - 0.145
+     - 0.129
+   * - largest DNL, LSB (at minus three sigma)
+     - 0.56
+     - 0.56
+   * - most negative DNL, LSB (code 510)
+     - -0.50
+     - -1.00
+   * - INL, LSB
+     - -0.57 to 0.55
+     - -1.26 to 0.55
+   * - corrected edges of codes 1 and 511 from x = 1 and 511, LSB (row ``model_range``)
+     - 1.27
+     - 0.77
+
+The boundary DNL is 0.56 LSB at three sigma, inside the budget's 0.62 and 0.74 LSB at ss_cold and
+ff_hot, because the seeded slices give a smaller sigma than the budget's two parts added. Apart from code 510 every code of the sweep is
+within 0.56 LSB. Code 510 is the top step's own limit. A CMP1 decision at 1 to 2 mV there must
+come within about two clocks, and no later lock covers a slow one, so it is half as wide as the
+others at ss_cold and empty at ff_hot. The design failure notes record the four attempts made on
+it, and the row stays open.

@@ -10,7 +10,7 @@ import klayout.db as db
 SIZE = {
     "switch": (2.0, 0.15),    # XMs1, XMs2: two fingers each
     "dummy": (1.5, 0.15),     # XMd1, XMd2: two fingers each
-    "bottom": (2.0, 0.15),    # XMs3 to XMs6
+    "bottom": (4.0, 0.15),    # XMs3, XMs4: two fingers each; XMs5, XMs6
     "boot": (0.84, 0.15),     # XMc, XMt, XMb, XMi, XMoa, XMob
     "z": (0.42, 0.15),        # XMzp, XMzn
     "n": (0.42, 0.15),
@@ -46,7 +46,7 @@ SIDE = [  # S1 side, from the outer end inwards; the S2 side is its mirror image
     ("nmos", "dummy", "X1 lk X1 lk X1", None),                   # XMd1
     ("ptap", None, "VSS", None),
     ("nmos", "boot", "g1 VDDA - lk VSS", None),                  # XMoa1, XMob1
-    ("nmos", "bottom", "VREF ref_on bot1 ramp_on RAMPF", None),  # XMs3, XMs5
+    ("nmos", "bottom", "RAMPF ramp_on bot1 ref_on VREF ref_on bot1", None),  # XMs5, XMs3
     ("ptap", None, "VSS", None),
 ]
 MIRROR = {"t1": "t2", "g1": "g2", "z1": "z2", "bs1": "bs2", "X1": "X2", "bot1": "bot2", "VREF": "VREFH"}

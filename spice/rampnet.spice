@@ -75,11 +75,14 @@ XMd1 X1 lk X1 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 XMd2 X2 lk X2 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * S3, S4 to the references, S5, S6 to the fine ramp
-* W = 2 settles 4 pF through them and the 200 ohm source within a clock at ss_cold
-XMs3 bot1 ref_on VREF VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4 bot2 ref_on VREFH VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs5 bot1 ramp_on RAMPF VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs6 bot2 ramp_on RAMPF VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each staircase step pushes the bottom plates up through C1 and C2, and they must settle back to
+* the references before the lock freezes X. At W = 2 (1.1 kohm at ss_cold) X1 was left 2.7 mV low
+* and the top 4 LSB of the range were lost; W = 8 leaves 0.7 mV on bot1 at the lock.
+XMs3 bot1 ref_on VREF VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMs4 bot2 ref_on VREFH VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W = 4 keeps the bottom plates' lag behind the fine ramp near 2 ns
+XMs5 bot1 ramp_on RAMPF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs6 bot2 ramp_on RAMPF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * C1, C2: eight 0.5 pF units each, top plate on X. 4 pF keeps the fine-range gain loss to
 * the X load (about 25 fF) near 0.6%, which is 0.2 LSB at a coarse boundary.

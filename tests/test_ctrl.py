@@ -44,17 +44,18 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 @pytest.fixture(scope="module")
 def image(tmp_path_factory):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.skip("Icarus Verilog is not installed")
+        pytest.fail("Icarus Verilog is not installed")
     folder = tmp_path_factory.mktemp("ctrl")
     output = folder / "ctrl_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(output), *map(str, SOURCES)],
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests"), "-o", str(output),
+                    *map(str, SOURCES)],
                    check=True, capture_output=True, text=True)
     return output
 
 
 def test_rtl_compiles_alone(tmp_path):
     if shutil.which("iverilog") is None:
-        pytest.skip("Icarus Verilog is not installed")
+        pytest.fail("Icarus Verilog is not installed")
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "ctrl.vvp"), str(SOURCES[0])],
                    check=True, capture_output=True, text=True)
 

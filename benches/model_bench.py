@@ -1,0 +1,70 @@
+"""Model bench: block runs at the corner, then the real-number model over the whole range.
+
+DNL and INL are the worst over a CMP2 offset of minus three sigma, zero and plus three sigma of the
+CMP1-CMP2 difference that the seeded slices give at this corner. range_error_lsb is the worst distance
+of the corrected edges of codes 1 and 511 from x = 1 and 511, which the project's row model_range holds
+to 1.5 LSB.
+"""
+
+import os
+import pathlib
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from measure import linearity  # noqa: E402
+from model import characterise  # noqa: E402
+
+FIRST, LAST, STEP = -8.0, 520.0, 1.0 / 16.0
+SIGMAS = {"minus": -3.0, "nominal": 0.0, "plus": 3.0}
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        runs = characterise.block_runs(folder, seeds=characterise.SEEDS)
+        values = characterise.parameters(runs)
+        sigma = characterise.offset_sigma(runs)
+        image = characterise.compile_model(folder)
+
+        cases = {}
+        for name, multiple in SIGMAS.items():
+            case = dict(values, offset2_mv=values["offset2_mv"] + multiple * sigma)
+            characterise.write_parameters(case, folder / f"model_{name}.txt")
+            cases[name] = folder / f"model_{name}.txt"
+        sweep = [f"+first={FIRST}", f"+last={LAST}", f"+step={STEP}"]
+        with ThreadPoolExecutor(len(cases)) as pool:
+            outputs = {name: pool.submit(characterise.convert, image, path, folder / f"transfer_{name}.txt", *sweep)
+                       for name, path in cases.items()}
+            results = {name: linearity.measure(linearity.read_transfer(future.result()))
+                       for name, future in outputs.items()}
+    except (characterise.RunError, ValueError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # the nominal case, for the datasheet's plots
+    (folder / "transfer.txt").write_text((folder / "transfer_nominal.txt").read_text())
+    linearity.write_table(folder / "linearity.txt", *results["nominal"][1:])
+
+    for name, (figures, _, _) in results.items():
+        text = ", ".join(f"{key} {value:.3f}" for key, value in figures.items())
+        print(f"case {name} ({SIGMAS[name]:+.0f} sigma): {text}", file=sys.stderr)
+    worst = {
+        "dnl_max_lsb": max(figures["dnl_max_lsb"] for figures, _, _ in results.values()),
+        "dnl_min_lsb": min(figures["dnl_min_lsb"] for figures, _, _ in results.values()),
+        "inl_max_lsb": max(figures["inl_max_lsb"] for figures, _, _ in results.values()),
+        "inl_min_lsb": min(figures["inl_min_lsb"] for figures, _, _ in results.values()),
+    }
+    for name, value in values.items():
+        print(f"parameter {name} {value:.5g}", file=sys.stderr)
+    print(f"offset_sigma_mv = {sigma:.4f}")
+    worst["range_error_lsb"] = max(abs(figures[end]) for figures, _, _ in results.values()
+                                   for end in ("range_low_lsb", "range_high_lsb"))
+    for name, value in worst.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

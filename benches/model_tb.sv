@@ -1,0 +1,91 @@
+// Conversions of the column model with its control logic, one for each input of a list or sweep.
+`timescale 1ns/1ps
+
+module model_tb;
+
+  localparam real LSB = 0.6 / 512.0;
+
+  logic       clk = 1'b0, rst_n = 1'b0, pd = 1'b0, c1, c2;
+  logic [8:0] code;
+  logic       valid, trk, cnv, pin, az, lock, pd_a, fast;
+  real        vin, rampc, rampf;
+
+  column_ctrl ctrl (.*);
+  column_model model (.vin(vin), .rampc(rampc), .rampf(rampf), .az(az), .lock(lock), .pd_a(pd_a),
+                      .c1(c1), .c2(c2));
+  ramp_source ramps (.az(az), .rampc(rampc), .rampf(rampf));
+
+  always #5 clk = ~clk;
+
+  // INPUTS
+  // +inputs=FILE lists x in LSB, one a line; otherwise +first, +last and +step sweep it.
+  real inputs[$];
+
+  task automatic read_inputs();
+    string path;
+    int    file;
+    real   x, first, last, step;
+    if ($value$plusargs("inputs=%s", path)) begin
+      file = $fopen(path, "r");
+      if (file == 0)
+        $fatal(1, "model_tb: cannot open %s", path);
+      while ($fscanf(file, "%f\n", x) == 1)
+        inputs.push_back(x);
+      if (!$feof(file))
+        $fatal(1, "model_tb: unreadable line in %s", path);
+      $fclose(file);
+    end else if ($value$plusargs("first=%f", first) && $value$plusargs("last=%f", last)
+                 && $value$plusargs("step=%f", step) && step > 0.0) begin
+      for (int n = 0; first + n * step <= last + 1.0e-9; n++)
+        inputs.push_back(first + n * step);
+    end
+    if (inputs.size() == 0)
+      $fatal(1, "model_tb: no inputs (+inputs=FILE, or +first, +last and +step)");
+  endtask
+
+  // CONVERSIONS
+  // The input moves to the next x two clocks after each hold, as in the transistor benches.
+  int  output_file;
+  int  held = 0;
+  real x_held;
+
+  always @(negedge az) begin
+    x_held = inputs[held];
+    held += 1;
+    #20;
+    if (held < inputs.size())
+      vin = 0.2 + inputs[held] * LSB;
+  end
+
+  initial begin
+    string path;
+    int    done = 0;
+    read_inputs();
+    if (!$value$plusargs("out=%s", path))
+      $fatal(1, "model_tb: no +out=FILE");
+    output_file = $fopen(path, "w");
+    if (output_file == 0)
+      $fatal(1, "model_tb: cannot write %s", path);
+    $fdisplay(output_file, "# x code");
+    vin = 0.2 + inputs[0] * LSB;
+
+    #22 rst_n = 1'b1;
+    while (done < inputs.size()) begin
+      // a conversion takes 95 clocks; 200 without VALID is a hang
+      fork : convert
+        @(posedge valid);
+        begin
+          #2000;
+          $fatal(1, "model_tb: no VALID within 200 clocks after conversion %0d", done);
+        end
+      join_any
+      disable convert;
+      #1 $fdisplay(output_file, "%0.6f %0d", x_held, code);
+      done += 1;
+    end
+    $fclose(output_file);
+    $display("conversions = %0d", done);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,321 @@
+rajramp-column datasheet
+========================
+
+rajramp-column is one column of a 9-bit, 640 ns two-step single-slope ADC for a high-frame-rate
+SKY130 image sensor. The column samples the pixel line, finds its 37.5 mV coarse interval on a
+shared 16-step staircase in 32 clocks, and resolves 32 LSB inside that interval on a shared fine
+ramp in another 32 clocks. Between row reads the analog part is powered down, and a conversion
+can be held 100 ns after it wakes.
+
+The analog blocks are transistor-level SPICE on nfet_01v8, pfet_01v8 and cap_mim_m3_1: the
+sample-and-hold (sh), the ramp-switching network (rampnet), two comparators (CMP1 and CMP2, one
+cmp cell each) and the bias. The control logic, column_ctrl, is SystemVerilog for
+sky130_fd_sc_hd. rampnet and both comparators are drawn, and sh and bias are schematics.
+
+Conversion
+----------
+
+We write x = (VIN - 0.2 V) / LSB with LSB = 0.6 V / 512 = 1.171875 mV, so the ideal code is
+floor(x).
+
+While the column samples, the top plates X1 and X2 of C1 and C2 (4 pF each) sit on the staircase's
+rest level through S1 and S2, and their bottom plates sit on VREF and VREFH. Each comparator has a
+100 fF sampling capacitor Cs between the column and its input G, which S_p pins to VREF while the
+first stage stores its offset. At the hold the auto-zero opens, and then S_h moves the input plates
+of the two Cs from the column onto X1 and X2. From then on each comparator sees X - VIN around VREF
+and never the input level itself.
+
+The staircase rises by one step every two clocks, and a lock flop samples CMP1 in each step. The
+first step k at which X1 is above VIN gives the coarse count A = k. The lock opens S1 and S2 and
+moves both bottom plates onto RAMPF, which then falls by one step in 32 clocks and carries X1 and X2
+down with it. Each comparator is sampled once per fine clock, and B1 and B2 count the fine samples
+taken before CMP1 and CMP2 fall below VIN. A fall counts only after the comparator has been seen
+above VIN. The code is
+
+- D = 32A - B1 when CMP1 falls within the 32 fine samples,
+- D = 32A - 16 - B2 otherwise,
+
+clamped to 0..511.
+
+C2's bottom plate moves from VREFH to RAMPF at the lock, so X2 ends up half a step (16 LSB) below
+X1, and CMP2's count needs the 16-count correction. This half-step copy covers a lock that came one
+step late because CMP1 had too little overdrive, which leaves VIN below X1's fine window but inside
+X2's. It also covers a fine decision near the bottom of X1's window that comparator delay pushes past
+the last sample, which lands in the middle of X2's window.
+
+Fine sample n is taken n + 1 clocks after RAMPF starts, which cancels about 10 ns of comparator
+delay. The rest of the delay and the offset that both comparators share shift every code alike, and
+the two-point dark and full-scale correction removes them. There is no analog trim. What differs
+between CMP1 and CMP2 lands in the DNL where the code passes from one to the other, as the note
+"Linearity at a coarse boundary" works out.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 22 54
+
+   * - Port
+     - Direction
+     - Level
+     - Connected inside the column
+   * - VIN
+     - analog in
+     - 0.2 to 0.8 V
+     - S_in of both sampling capacitors in sh (100 fF each)
+   * - RAMPC
+     - analog in
+     - 0.2 to 0.8 V, 16 steps of 37.5 mV
+     - S1 and S2 in rampnet, onto X1 and X2 until the lock
+   * - RAMPF
+     - analog in
+     - VREF down to VREF - 37.5 mV
+     - S5 and S6 in rampnet, onto the bottom plates of C1 and C2 after the lock
+   * - VREF
+     - analog in
+     - 0.5 V
+     - S3 (bottom plate of C1), S_p of both sampling capacitors, the reference input of both
+       comparators
+   * - VREFH
+     - analog in
+     - 0.51875 V
+     - S4 (bottom plate of C2)
+   * - IBIAS
+     - analog in
+     - 5 uA into the pin
+     - NMOS input diode of bias, which keeps conducting in PD
+   * - CLK
+     - digital in
+     - 100 MHz
+     - sky130_fd_sc_hd__buf_2 into column_ctrl, which uses both edges
+   * - PD
+     - digital in
+     - high powers down
+     - sky130_fd_sc_hd__buf_2 into column_ctrl, asynchronous
+   * - RST_N
+     - digital in
+     - low resets
+     - sky130_fd_sc_hd__buf_2 into column_ctrl, asynchronous
+   * - CODE8..CODE0
+     - digital out
+     - 0 to VDDD
+     - driven by sky130_fd_sc_hd__buf_2 from column_ctrl, held while VALID is high
+   * - VALID
+     - digital out
+     - 0 to VDDD
+     - driven by sky130_fd_sc_hd__buf_2, high from the end of a conversion to the next hold
+   * - VDDA
+     - supply
+     - 1.71 to 1.89 V
+     - bias, sh, rampnet and both comparators
+   * - VDDD
+     - supply
+     - 1.71 to 1.89 V
+     - column_ctrl and the kit buffers at its boundary
+   * - VSS
+     - ground
+     - 0 V
+     - every block
+
+The comparator outputs reach column_ctrl through sky130_fd_sc_hd__buf_1, and every switch control
+leaves it through a sky130_fd_sc_hd__buf_2.
+
+Timing
+------
+
+Times are in clocks of 100 MHz (10 ns) from the hold H, which is a falling clock edge. They follow
+column_ctrl. The staircase and fine ramp are the bench's and are aligned to the hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Clock
+     - Event
+   * - H - 10
+     - PD released, on a falling edge
+   * - H - 9.5
+     - pd_a falls and the analog part leaves power-down, with FAST high for three more clocks
+   * - H - 9
+     - LOCK falls and S1, S2 close, so X1 and X2 return to the staircase's rest level
+   * - H - 3
+     - S_p opens
+   * - H
+     - the auto-zero opens (the sampling instant), VALID falls
+   * - H + 0.5
+     - S_in opens, then S_h moves the input plates onto X1 and X2
+   * - H + 2k - 1.5
+     - staircase step k, for k = 1 to 16
+   * - H + 2k
+     - lock flop samples CMP1 in step k, forced at step 16 (H + 32)
+   * - H + 32.5
+     - RAMPF starts to fall, for 32 clocks
+   * - H + 33.5 + n
+     - fine sample n of CMP1 and CMP2, for n = 0 to 31
+   * - H + 65
+     - sampling state restored (auto-zero, S_p and S_in closed, LOCK low)
+   * - H + 66
+     - CODE loaded, VALID rises
+   * - H + 95
+     - next hold in continuous mode
+
+These rules set when a hold is taken:
+
+- A hold needs PD low for 10 clocks and the input plates on the column for 30 clocks. Both are
+  tested as levels, so the column converts continuously while PD stays low, with a cycle of 95
+  clocks. With PD low, the first hold comes 30 clocks after RST_N is released.
+- The 30 clocks let the column's 20 kohm recharge the plates after a full-scale change, and they
+  apply in power-gated use too.
+- LOCK is high through PD and reset, which keeps S1 and S2 open and their bootstrap capacitors
+  charged however long the column sleeps.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Range
+   * - VDDA, VDDD
+     - 1.71 to 1.89 V, both at the same level
+   * - Temperature
+     - -20 to 85 C
+   * - VIN
+     - 0.2 to 0.8 V
+   * - IBIAS
+     - 5 uA
+   * - VREF, VREFH
+     - 0.5 V, 0.51875 V
+   * - CLK
+     - 100 MHz
+
+The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors at their
+high corner) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The crossings between them
+were run once outside CI, as the note "Corner crossings and mismatch" records.
+
+Every figure assumes the testbench's sources and loads:
+
+- VIN from the source-follower model through 20 kohm, with 2 pF to VSS.
+- RAMPC, RAMPF, VREF and VREFH through 200 ohm, the ramps with 1 ns edges.
+- IBIAS as 5 uA with 10 Mohm in parallel, fed from its own supply so that VDDA's current excludes
+  it.
+- CLK, PD and RST_N through 200 ohm with 200 ps edges.
+- CODE8..CODE0 and VALID each loaded by a sky130_fd_sc_hd__inv_1.
+
+Results
+-------
+
+Unless a row is pending, its figures come from ``signoff run signoff/rajramp_column.toml`` of
+2026-12-23, and the bench that made them is named in parentheses. In every column bench column_ctrl
+runs as its RTL in ngspice's d_cosim with Icarus, behind the kit buffers. Extracted core means
+rampnet and both comparators extracted from their layouts (capacitance only), with sh, bias and the
+wires between blocks as schematics with estimated loads. signoff's own table marks every row of this
+configuration "schematic", while the cells file of each run holds rampnet and cmp as extracted by
+Magic, and the Netlist column follows those files. A blank cell is a corner at which the row is not
+run. Limits marked "project" belong to the project's own rows, which hold the budgets that the
+others rest on. DNL and INL from the model, the model's agreement with the transistors, and the
+logic and flow figures come from benches that are not built yet.
+
+.. csv-table::
+   :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot", "Netlist"
+   :widths: 34, 18, 9, 9, 9, 21
+
+   "Raw code error of five back-to-back conversions, LSB (function)", "at most 8", "3", "5", "2", "extracted core"
+   "Code error at the 8 DC inputs after two-point correction, LSB (convert)", "at most 1.5", "0.43", "0.54", "0.59", "extracted core"
+   "Code valid after the hold, clocks (convert)", "at most 68", "66.0", "66.0", "66.0", "extracted core"
+   "Code shift of a hold 100 ns after PD release, LSB (wake)", "at most 1", "0", "1", "1", "extracted core"
+   "Analog power-down current, bias input excluded, uA (supply)", "at most 2", "", "", "0.93", "extracted core"
+   "Analog active power, uW (supply)", "at most 200", "86.3", "", "", "extracted core"
+   "CMP1-CMP2 offset difference, sigma of 20 seeds, mV (offset)", "at most 0.6 at tt, at most 0.18 at every corner (project)", "0.074", "0.161", "0.134", "extracted core"
+   "Auto-zero loop phase margin, deg (stability)", "at least 60", "92.7", "73.8", "98.1", "extracted cmp"
+   "Bias within 2% after PD release, ns (bias_wake)", "at most 60", "45.9", "56.4", "48.1", "bias schematic, extracted cmp"
+   "Comparator input-referred noise, .noise estimate, uV (noise)", "at most 400 (stretch)", "230", "198", "270", "extracted cmp"
+   "S1 off before a staircase edge, ns (function)", "at least 3 (project)", "4.83", "4.78", "4.86", "extracted core"
+   "Shift of X1 when S1 opens, mV (rampnet_lock)", "at least -0.59 (project)", "-0.048", "0.089", "-0.065", "extracted rampnet"
+   "Break-before-make gap in rampnet, ns (rampnet_lock)", "at least 0.2 (project)", "0.84", "1.11", "0.68", "extracted rampnet"
+   "Input plate error 30 clocks after a full-scale return, LSB (sh_track)", "at most 0.1 (project)", "0.059", "0.083", "0.048", "extracted core"
+   "Comparator delay after a 15 mV step, ns (cmp_step)", "at most 13 (project)", "11.0", "10.9", "12.7", "extracted cmp"
+   "Comparator delay on the fine ramp, ns (cmp_step)", "5 to 20 (project)", "17.6", "17.6", "12.2", "extracted cmp"
+   "Systematic DNL step below a coarse boundary, LSB (fine_gain)", "at most 0.33 (project)", "0.20", "0.19", "0.22", "extracted core"
+   "Largest and most negative DNL, LSB (model)", "within 0.8 either way (0.5 stretch)", "", "pending", "pending", "model"
+   "Largest and most negative INL, LSB (model)", "within 1.5 either way", "", "pending", "pending", "model"
+   "Model codes against transistor codes at the 8 DC inputs, LSB (agreement)", "at most 1", "pending", "pending", "pending", "model, extracted core"
+   "Failed checks of the logic bench around the model (logic)", "0", "pending", "", "", "model, RTL in Icarus"
+   "Outputs unknown after reset in Icarus (logic)", "0", "pending", "", "", "RTL"
+   "Routing and DRC violations of column_ctrl (flow)", "0", "pending", "", "", "routed column_ctrl"
+   "Worst setup slack at the slow and fast corners with 5% derate, ns (flow)", "at least 0", "pending", "", "", "routed column_ctrl"
+   "Worst hold slack at the slow and fast corners with 5% derate, ns (flow)", "at least 0", "pending", "", "", "routed column_ctrl"
+
+The logic and flow rows run once, in the tt column. Icarus has no process corner, and the flow
+takes the slow and fast Liberty itself.
+
+.. image:: conversion.png
+   :alt: One conversion at x = 289.3 at tt
+
+One conversion at x = 289.3 on the column with its extracted core at tt, from
+``signoff sim crossings/waveform.toml waveform --corner tt --out build/waveform`` of 2026-12-23. It
+gave code 289 with VALID 66.0 clocks after the hold. CMP1 trips in step 10, and LOCK rises at
+H + 20. CMP2 falls at fine sample 15 and CMP1 just before sample 31, so CMP1 gives the code, and
+CMP2's count, corrected by 16, gives the same code. The short pulse on both comparator outputs
+half a clock after the hold appears as S_in opens and S_h moves the input plates onto X. The lock
+flop first samples CMP1 at H + 2, and the fine samples are read only in the fine phase. ``make
+plots`` draws the picture from that run.
+
+.. image:: transfer.png
+   :alt: Transfer curve, DNL and INL of the model at ss_cold and ff_hot
+
+The model's transfer curve at nominal offsets, and its DNL and INL against code, at ss_cold and
+ff_hot. This plot waits for the model bench and is made by ``make plots`` once that bench has run in
+the sign-off.
+
+Power-down and wake
+-------------------
+
+PD high raises pd_a at once, which powers the analog part down:
+
+- The bias cuts its branch currents in series and leaves its filter capacitors on their lines, where
+  they keep their voltage. A refresh leg holds the PMOS line, and IBIAS keeps flowing in the input
+  diode.
+- Both comparators cut their stage currents in series and hold their outputs at VSS. The auto-zero
+  switch stays closed, and the second stage's output is held on VBN, its input with it.
+- S_in and S_p stay closed, so the input plates follow the column with no bias current and a wake
+  moves no charge on the column.
+- LOCK stays high, and CODE and VALID keep their values.
+
+PD is released on a falling clock edge. pd_a falls at the next rising edge, and FAST shorts the bias
+line isolators for three more clocks, so the lines settle in time. LOCK falls half a clock after
+pd_a. The first hold comes 10 clocks (100 ns) after the release. The results give its code against
+the settled code (wake), the bias settling time (bias_wake) and the power-down current (supply).
+
+Special cases
+-------------
+
+- An input above 0.8 V gives 511. The lock is forced at step 16, and CMP1 is never seen above VIN.
+- An input below 0.2 V gives 0, because neither comparator falls.
+- PD or RST_N during a conversion aborts it at once and returns column_ctrl to the sampling state.
+  VALID, which fell at the hold, stays low. PD leaves CODE as it was, and RST_N clears it. The next
+  hold comes once PD has been low for 10 clocks and the plates have tracked the column for 30 clocks.
+- PD after a completed conversion keeps CODE and VALID until the next hold or RST_N, so a readout
+  can collect the code while the column sleeps.
+- PD raised after S_p opens but before the hold takes no sample, and the previous code stays valid.
+- A PD pulse during the wake restarts the 10-clock count.
+
+The self-checking Icarus testbench of column_ctrl holds each of these (cases range, pd_h5, pd_h40,
+rst_conv, gated, pd_decision and pd_glitch of ``python3 -m pytest tests/test_ctrl.py``, which passed
+on 2026-12-23 with its one listed miss). They have not been run on the transistors.
+
+Layout
+------
+
+The pictures show the drawn core as ``make plots`` renders it from the layouts of ``make layout``.
+rampnet holds C1 and C2 as one common-centroid array of MIM units, and the comparator cell is used
+for both CMP1 and CMP2.
+
+.. image:: rampnet.png
+   :alt: rampnet as drawn
+
+.. image:: cmp.png
+   :alt: cmp as drawn
