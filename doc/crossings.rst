@@ -226,8 +226,9 @@ Earlier runs of ``make crossings`` on 2026-12-22, on earlier versions of the com
 Mismatch at tt
 --------------
 
-``make mismatch JOBS=4`` on 2026-12-23, 20 min 1 s on four cores, on the same netlists as the
-crossings above (rampnet and cmp extracted). Every seed holds the 1.5 LSB code error.
+``make mismatch JOBS=4`` on 2026-12-23, 31 min 18 s on four cores while a CI run shared the
+machine, on the same netlists as the crossings above (S3 and S4 at W = 8, rampnet and cmp
+extracted). Every seed holds the 1.5 LSB code error.
 
 .. list-table::
    :header-rows: 1
@@ -239,22 +240,23 @@ crossings above (rampnet and cmp extracted). Every seed holds the 1.5 LSB code e
    * - 1
      - 0.426
      - 66.00
-     - 3
+     - 1
    * - 2
-     - 0.625
+     - 0.580
      - 66.00
-     - 4
+     - 1
    * - 3
      - 0.426
      - 66.00
-     - 3
+     - 1
    * - 4
-     - 0.426
+     - 0.580
      - 66.00
-     - 3
+     - 1
    * - 5
-     - 0.676
+     - 0.978
      - 66.00
-     - 3
+     - 1
 
-An earlier run on 2026-12-22, on schematic blocks and an earlier comparator, gave 0.43 to 0.70 LSB.
+Earlier runs gave 0.43 to 0.68 LSB on 2026-12-23 before S3 and S4 were widened (raw errors of 3
+and 4 LSB), and 0.43 to 0.70 LSB on 2026-12-22 on schematic blocks and an earlier comparator.

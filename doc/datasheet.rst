@@ -208,47 +208,59 @@ Every figure assumes the testbench's sources and loads:
 Results
 -------
 
-Unless a row is pending, its figures come from ``signoff run signoff/rajramp_column.toml`` of
-2026-12-23, and the bench that made them is named in parentheses. In every column bench column_ctrl
+The figures come from ``signoff run signoff/rajramp_column.toml`` in the clean-clone CI run of
+2026-12-23 on commit cfa3110, and the bench that made each is named in parentheses. Two rows are
+unmet and listed in ``signoff/pending``: the most negative DNL at ff_hot and the project's offset
+budget at ss_cold and ff_hot. In every column bench column_ctrl
 runs as its RTL in ngspice's d_cosim with Icarus, behind the kit buffers. Extracted core means
 rampnet and both comparators extracted from their layouts (capacitance only), with sh, bias and the
 wires between blocks as schematics with estimated loads. signoff's own table marks every row of this
 configuration "schematic", while the cells file of each run holds rampnet and cmp as extracted by
 Magic, and the Netlist column follows those files. A blank cell is a corner at which the row is not
 run. Limits marked "project" belong to the project's own rows, which hold the budgets that the
-others rest on. DNL and INL from the model, the model's agreement with the transistors, and the
-logic and flow figures come from benches that are not built yet.
+others rest on.
+
+The model rows come from the real-number model (model/column_model.sv) with column_ctrl's RTL in
+Icarus, its parameters taken from block runs on the extracted core at the same corner. It converts
+x = -8 to 520 in steps of 1/16 LSB three times, with the CMP1-CMP2 offset difference at minus
+three sigma, zero and plus three sigma, sigma from 20 seeded block runs at that corner. DNL is taken
+from the widths of codes 1 to 510 and INL from the transitions into codes 1 to 511, both on the
+scale of the same two-point correction that the code error uses, and each figure is the worst of
+the three sweeps. The specification judges DNL and INL at ss_cold and ff_hot; the tt column is
+printed for the stretch rows. The most negative DNL is code 510 at the top of the range (see
+Special cases), and it misses its limit at ff_hot.
 
 .. csv-table::
    :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot", "Netlist"
    :widths: 34, 18, 9, 9, 9, 21
 
-   "Raw code error of five back-to-back conversions, LSB (function)", "at most 8", "3", "5", "2", "extracted core"
-   "Code error at the 8 DC inputs after two-point correction, LSB (convert)", "at most 1.5", "0.43", "0.54", "0.59", "extracted core"
+   "Raw code error of five back-to-back conversions, LSB (function)", "at most 8", "1", "1", "1", "extracted core"
+   "Code error at the 8 DC inputs after two-point correction, LSB (convert)", "at most 1.5", "0.43", "0.59", "0.43", "extracted core"
    "Code valid after the hold, clocks (convert)", "at most 68", "66.0", "66.0", "66.0", "extracted core"
-   "Code shift of a hold 100 ns after PD release, LSB (wake)", "at most 1", "0", "1", "1", "extracted core"
+   "Code shift of a hold 100 ns after PD release, LSB (wake)", "at most 1", "0", "1", "0", "extracted core"
    "Analog power-down current, bias input excluded, uA (supply)", "at most 2", "", "", "0.93", "extracted core"
-   "Analog active power, uW (supply)", "at most 200", "86.3", "", "", "extracted core"
-   "CMP1-CMP2 offset difference, sigma of 20 seeds, mV (offset)", "at most 0.6 at tt, at most 0.18 at every corner (project)", "0.074", "0.161", "0.134", "extracted core"
+   "Analog active power, uW (supply)", "at most 200", "86.1", "", "", "extracted core"
+   "CMP1-CMP2 offset difference, sigma of 20 seeds, mV (offset)", "at most 0.6 at tt, at most 0.18 at every corner (project)", "0.100", "0.184 (unmet)", "0.189 (unmet)", "extracted core"
    "Auto-zero loop phase margin, deg (stability)", "at least 60", "92.7", "73.8", "98.1", "extracted cmp"
    "Bias within 2% after PD release, ns (bias_wake)", "at most 60", "45.9", "56.4", "48.1", "bias schematic, extracted cmp"
    "Comparator input-referred noise, .noise estimate, uV (noise)", "at most 400 (stretch)", "230", "198", "270", "extracted cmp"
-   "S1 off before a staircase edge, ns (function)", "at least 3 (project)", "4.83", "4.78", "4.86", "extracted core"
-   "Shift of X1 when S1 opens, mV (rampnet_lock)", "at least -0.59 (project)", "-0.048", "0.089", "-0.065", "extracted rampnet"
-   "Break-before-make gap in rampnet, ns (rampnet_lock)", "at least 0.2 (project)", "0.84", "1.11", "0.68", "extracted rampnet"
-   "Input plate error 30 clocks after a full-scale return, LSB (sh_track)", "at most 0.1 (project)", "0.059", "0.083", "0.048", "extracted core"
+   "S1 off before a staircase edge, ns (function)", "at least 3 (project)", "4.83", "4.77", "4.86", "extracted core"
+   "Shift of X1 when S1 opens, mV (rampnet_lock)", "at least -0.59 (project)", "0.074", "0.186", "0.079", "extracted rampnet"
+   "Break-before-make gap in rampnet, ns (rampnet_lock)", "at least 0.2 (project)", "0.94", "1.25", "0.76", "extracted rampnet"
+   "Input plate error 30 clocks after a full-scale return, LSB (sh_track)", "at most 0.1 (project)", "0.059", "0.083", "0.047", "extracted core"
    "Comparator delay after a 15 mV step, ns (cmp_step)", "at most 13 (project)", "11.0", "10.9", "12.7", "extracted cmp"
    "Comparator delay on the fine ramp, ns (cmp_step)", "5 to 20 (project)", "17.6", "17.6", "12.2", "extracted cmp"
-   "Systematic DNL step below a coarse boundary, LSB (fine_gain)", "at most 0.33 (project)", "0.20", "0.19", "0.22", "extracted core"
-   "Largest and most negative DNL, LSB (model)", "within 0.8 either way (0.5 stretch)", "", "pending", "pending", "model"
-   "Largest and most negative INL, LSB (model)", "within 1.5 either way", "", "pending", "pending", "model"
-   "Model codes against transistor codes at the 8 DC inputs, LSB (agreement)", "at most 1", "pending", "pending", "pending", "model, extracted core"
-   "Failed checks of the logic bench around the model (logic)", "0", "pending", "", "", "model, RTL in Icarus"
-   "Outputs unknown after reset in Icarus (logic)", "0", "pending", "", "", "RTL"
-   "Routing and DRC violations of column_ctrl (flow)", "0", "pending", "", "", "routed column_ctrl"
-   "Worst setup slack at the slow and fast corners with 5% derate, ns (flow)", "at least 0", "pending", "", "", "routed column_ctrl"
-   "Worst hold slack at the slow and fast corners with 5% derate, ns (flow)", "at least 0", "pending", "", "", "routed column_ctrl"
-
+   "Systematic DNL step below a coarse boundary, LSB (fine_gain)", "at most 0.33 (project)", "0.21", "0.20", "0.23", "extracted core"
+   "Largest DNL, worst of three offset cases, LSB (model)", "at most 0.8 (0.5 stretch)", "0.38", "0.56", "0.56", "model, extracted core"
+   "Most negative DNL, LSB (model)", "at least -0.8 (-0.5 stretch)", "-1.00", "-0.50", "-1.00 (unmet)", "model, extracted core"
+   "INL, LSB (model)", "within 1.5 either way", "-1.21 to 0.28", "-0.57 to 0.55", "-1.26 to 0.55", "model, extracted core"
+   "Corrected edges of codes 1 and 511 from x = 1 and 511, LSB (model)", "at most 1.5 (project)", "", "1.27", "0.77", "model, extracted core"
+   "Model codes against transistor codes at the 8 DC inputs, LSB (agreement)", "at most 1", "1", "1", "0", "model and extracted core"
+   "Failed checks of the logic bench around the model (logic)", "0", "0", "", "", "model, RTL in Icarus"
+   "Outputs unknown after reset in Icarus (logic)", "0", "0", "", "", "RTL"
+   "Routing and DRC violations of column_ctrl (flow)", "0", "0", "", "", "routed column_ctrl"
+   "Worst setup slack at the slow and fast corners with 5% derate, ns (flow)", "at least 0", "0.464", "", "", "routed column_ctrl"
+   "Worst hold slack at the slow and fast corners with 5% derate, ns (flow)", "at least 0", "0.156", "", "", "routed column_ctrl"
 The logic and flow rows run once, in the tt column. Icarus has no process corner, and the flow
 takes the slow and fast Liberty itself.
 
@@ -268,8 +280,7 @@ plots`` draws the picture from that run.
    :alt: Transfer curve, DNL and INL of the model at ss_cold and ff_hot
 
 The model's transfer curve at nominal offsets, and its DNL and INL against code, at ss_cold and
-ff_hot. This plot waits for the model bench and is made by ``make plots`` once that bench has run in
-the sign-off.
+ff_hot, from the model bench of the sign-off run named above (``make plots``).
 
 Power-down and wake
 -------------------
@@ -294,6 +305,10 @@ Special cases
 -------------
 
 - An input above 0.8 V gives 511. The lock is forced at step 16, and CMP1 is never seen above VIN.
+- Just below 0.8 V, CMP1 must decide at 1 to 2 mV within about two clocks of the last staircase
+  step, and no later lock covers a slow decision. Code 510 is half as wide as the others at ss_cold
+  and empty at ff_hot, where a column run of eight inputs from x = 508.5 to 510.5 read 511 for all of
+  them (outside CI, 2026-12-23).
 - An input below 0.2 V gives 0, because neither comparator falls.
 - PD or RST_N during a conversion aborts it at once and returns column_ctrl to the sampling state.
   VALID, which fell at the hold, stays low. PD leaves CODE as it was, and RST_N clears it. The next

@@ -52,8 +52,9 @@ says so, and its row is in ``signoff/pending``.
      - high
      - Offset row margin. 0.4 mV a comparator fails the 0.6 mV row with a chance of 30%.
      - 0.3 mV a comparator referred to X, S_p included; Cs = 100 fF; gate load at most 10 fF.
-     - offset bench, 20 seeds: 0.074 mV sigma of the difference at tt, 0.161 mV at ss_cold and
-       0.134 mV at ff_hot (signoff run of 2026-12-23, extracted core).
+     - offset bench, 20 seeds: 0.100 mV sigma of the difference at tt, 0.184 mV at ss_cold and
+       0.189 mV at ff_hot (signoff run of 2026-12-23 after S3 and S4 were widened, extracted core).
+       The 0.6 mV row at tt is met; the project's 0.18 mV row at every corner is not (see M3).
    * - R6
      - high
      - Wake chain. The bias lines and auto-zero are not settled 100 ns after PD falls.
@@ -82,7 +83,8 @@ says so, and its row is in ``signoff/pending``.
      - CPU time. One conversion takes about 30 s.
      - One ngspice process a bench and corner; the first netlist timed before bench sizes
        are fixed.
-     - CI wall time, in the README (630 s and 659 s on 8 cores, clean clones of 2026-12-23); one
+     - CI wall time, in the README (29 min 50 s on 8 cores with the model, agreement, logic and
+       flow benches, clean clone of 2026-12-23, four cores shared with a run outside CI); one
        conversion takes about 36 s of ngspice time with the extracted core.
    * - R10
      - medium
@@ -282,3 +284,12 @@ says so, and its row is in ``signoff/pending``.
      - None found. Four attempts on the comparator and rampnet are recorded in the design failure
        notes; the comparator needs about twice its small-signal speed at ff_hot.
      - Model bench, row ``dnl_min`` at ff_hot: -1 LSB, listed in ``signoff/pending``.
+   * - M3
+     - medium
+     - The project's row ``offset_budget`` (0.18 mV sigma at every corner) read 0.184 and 0.189 mV
+       at ss_cold and ff_hot once rampnet's new devices changed every seed's draw; the true sigma is
+       near 0.17 mV, mostly from the comparators' input pair.
+     - None kept. Three attempts on the pair and the tail are recorded in the design failure notes;
+       each missed a delay row or the other corner.
+     - Offset bench, listed in ``signoff/pending``; the model's DNL at three sigma of its own
+       seeded difference is 0.56 LSB.

@@ -262,3 +262,31 @@ Without any wiring at all the extracted comparator reaches K = 45 ns mV, about t
 wiring on n2 alone costs 13 ns of the 2 mV delay. Closing the row needs a comparator with about
 twice the small-signal speed at ff_hot, or a layout with almost no wire on n2. The row stays in
 ``signoff/pending`` with its figure.
+
+Offset difference at the edge of its budget
+-------------------------------------------
+
+The project's row ``offset_budget`` holds sigma of the CMP1-CMP2 offset difference (offset bench,
+20 seeds) to 0.18 mV at every corner, so that three sigma plus the boundary step stays within the
+0.8 LSB DNL limit. Before S3 and S4 were widened it read 0.161 mV at ss_cold and 0.134 mV at ff_hot.
+The wider switches add devices to rampnet, so every seed draws a new set of device offsets for the
+comparators, and the sign-off run of 2026-12-23 read 0.184 and 0.189 mV. The same 20 seeds in a
+deck composed in another order read 0.168 and 0.170 mV. The true sigma is thus close to 0.17 mV,
+and a 20-seed estimate passes or misses 0.18 mV by chance. Runs of the 0.5 V model slice with the
+mismatch of one block or device group switched off (ff_hot, 20 seeds) put most of it in the
+comparators' input pair: 0.118 mV with every device drawn, 0.076 mV with the pair nominal, 0.029 mV
+with both comparators nominal. Attempts on the extracted comparator, offset bench at ff_hot with
+20 seeds and ``cmp_step``:
+
+- Input pair at L = 0.5 instead of 0.25: 0.139 mV, but the 15 mV delay rose to 13.1 ns, past the
+  project's 13 ns row, and the 2 mV delay to 55 ns.
+- Input pair at twice the width (W = 16): 0.135 mV at ff_hot and 0.157 mV at ss_cold, with the 15 mV
+  delay at 12.9 ns before any added wiring and the 2 mV delay at 53 ns, which empties more of the top
+  codes.
+- Twice the pair width and 20 uA of tail current: 0.115 mV at ff_hot and a 15 mV delay of 11.8 ns,
+  but 0.198 mV at ss_cold.
+
+None holds the row at both corners with the delay rows met, and the row stays in
+``signoff/pending`` with its figure. The model bench takes its own sigma of the same difference at
+the fine-ramp slope (0.145 mV at ss_cold, 0.129 mV at ff_hot) and finds the largest DNL at three
+sigma to be 0.56 LSB, inside the 0.8 LSB that the row protects.

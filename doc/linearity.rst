@@ -38,7 +38,11 @@ Figures
 -------
 
 From ``signoff run signoff/rajramp_column.toml`` on 2026-12-23, with rampnet and cmp extracted from
-their layouts (capacitance only) and sh and bias as schematics. The fine_gain bench locks two
+their layouts (capacitance only) and sh and bias as schematics. These figures were taken before S3 and S4 were
+widened (see the design failure notes). The later sign-off run of the same day gives a boundary
+step of 0.21, 0.20 and 0.23 LSB and an offset sigma of 0.100, 0.184 and 0.189 mV at tt, ss_cold and
+ff_hot, with the new seeds that rampnet's added devices bring. The model's DNL over every code,
+below, is the figure that the specification judges. The fine_gain bench locks two
 slices, at 0.2375 V and at 0.8 V. Each term below is the worse slice, and the boundary step is the
 worse slice's sum. The offset sigma is over 20 fixed seeds (rows offset_diff and offset_budget).
 

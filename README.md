@@ -52,62 +52,92 @@ and runs in the transistor benches as RTL in ngspice's d_cosim with Icarus.
 
 ## Results
 
-Figures come from `signoff run signoff/rajramp_column.toml` on 2026-12-23, at the corners tt
-(1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C) and ff_hot (ff, 1.89 V, 85 C). The core, rampnet and
-both comparators, is drawn, and its extracted netlist (capacitance only) is simulated in every
-bench that uses it. sh and bias are schematics with estimated wire loads, and so are the wires
-between blocks. The worst corner is given.
+Figures come from `signoff run signoff/rajramp_column.toml` in the clean-clone CI run of
+2026-12-23 on commit cfa3110, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C) and
+ff_hot (ff, 1.89 V, 85 C). The core, rampnet and both comparators, is drawn, and its extracted
+netlist (capacitance only) is simulated in every bench that uses it. sh and bias are schematics with
+estimated wire loads, and so are the wires between blocks. The worst corner is given. The datasheet
+(doc/datasheet.rst) gives every corner.
 
 | Row | Limit | Result | Worst corner | Netlist |
 |---|---|---|---|---|
-| Raw code error, back-to-back conversions (function) | at most 8 LSB | 5 LSB | ss_cold | extracted core |
-| Code error at the 8 DC inputs after two-point correction (convert) | at most 1.5 LSB | 0.59 LSB | ff_hot | extracted core |
+| Raw code error, back-to-back conversions (function) | at most 8 LSB | 1 LSB | all | extracted core |
+| Code error at the 8 DC inputs after two-point correction (convert) | at most 1.5 LSB | 0.59 LSB | ss_cold | extracted core |
 | Code valid after hold (convert) | at most 68 clocks | 66.0 clocks | all | extracted core |
-| Code shift of a conversion held 100 ns after PD release (wake) | at most 1 LSB | 1 LSB | ss_cold, ff_hot | extracted core |
+| Code shift of a conversion held 100 ns after PD release (wake) | at most 1 LSB | 1 LSB | ss_cold | extracted core |
 | Analog power-down current (supply) | at most 2 uA at ff_hot | 0.93 uA | ff_hot | extracted core |
-| Analog active power (supply) | at most 200 uW at tt | 86.3 uW | tt | extracted core |
-| CMP1-CMP2 offset difference, sigma of 20 seeds (offset) | at most 0.6 mV | 0.074 mV | tt | extracted core |
+| Analog active power (supply) | at most 200 uW at tt | 86.1 uW | tt | extracted core |
+| CMP1-CMP2 offset difference, sigma of 20 seeds (offset) | at most 0.6 mV | 0.100 mV | tt | extracted core |
+| Largest DNL (model) | at most 0.8 LSB | 0.56 LSB | ss_cold, ff_hot | model |
+| Most negative DNL (model) | at least -0.8 LSB | **-1.00 LSB, unmet** | ff_hot | model |
+| INL (model) | within 1.5 LSB | -1.26 to 0.55 LSB | ff_hot | model |
+| Model codes against transistor codes at the 8 DC inputs (agreement) | at most 1 LSB | 1 LSB | tt, ss_cold | model, extracted core |
 | Auto-zero loop phase margin (stability) | at least 60 deg | 73.8 deg | ss_cold | extracted cmp |
 | Bias within 2% after PD release (bias_wake) | at most 60 ns | 56.4 ns | ss_cold | extracted cmp |
+| Failed checks of the logic bench around the model (logic) | 0 | 0 | | RTL and model in Icarus |
+| Outputs unknown after reset (logic) | 0 | 0 | | RTL in Icarus |
+| Routing and DRC violations of column_ctrl (flow) | 0 | 0 | | routed column_ctrl |
+| Setup and hold slack at slow and fast corners, 5% derate (flow) | at least 0 ns | 0.464 ns, 0.156 ns | | routed column_ctrl |
 | Comparator input-referred noise, .noise estimate (noise, stretch) | at most 400 uV | 270 uV | ff_hot | extracted cmp |
-| DNL, INL (model), model against transistors (agreement) | | not built yet | | |
+| DNL (model, stretch) | within 0.5 LSB | 0.56 and -1.00 LSB | ss_cold, ff_hot | model |
 
-`signoff run` notes the stretch row noise as "met on the schematic". The cells file of that bench
-in the same run holds cmp as extracted by Magic, which is what the table says.
+The model rows come from model/column_model.sv with column_ctrl's RTL in Icarus. Its parameters are
+taken from block runs on the extracted core at the same corner, and it converts x = -8 to 520 in
+steps of 1/16 LSB with the CMP1-CMP2 offset difference at minus three sigma, zero and plus three
+sigma, sigma from 20 seeded block runs. DNL is taken from the code widths of codes 1 to 510 and INL
+from the transitions into codes 1 to 511, both after the same two-point correction that the code
+error uses; each figure is the worst of the three sweeps. The note "Linearity at a coarse boundary"
+gives the terms.
+
+`signoff run` notes several rows as "met on the schematic". The cells file of each bench in the
+same run holds rampnet and cmp as extracted by Magic, which is what the tables say.
 
 The project's own rows hold the budgets that the rows above rest on:
 
 | Row | Limit | Result | Worst corner | Netlist |
 |---|---|---|---|---|
-| S1 off before a staircase edge (function) | at least 3 ns | 4.78 ns | ss_cold | extracted core |
-| Downward shift of X1 at lock (rampnet_lock) | at least -0.59 mV | -0.07 mV | ff_hot | extracted rampnet |
-| Break-before-make gaps in rampnet (rampnet_lock) | at least 0.2 ns | 0.68 ns | ff_hot | extracted rampnet |
+| S1 off before a staircase edge (function) | at least 3 ns | 4.77 ns | ss_cold | extracted core |
+| Downward shift of X1 at lock (rampnet_lock) | at least -0.59 mV | +0.074 mV | tt | extracted rampnet |
+| Break-before-make gaps in rampnet (rampnet_lock) | at least 0.2 ns | 0.76 ns | ff_hot | extracted rampnet |
 | Input plates 30 clocks after a full-scale return (sh_track) | at most 0.1 LSB | 0.083 LSB | ss_cold | extracted core |
 | Comparator delay after a 15 mV step (cmp_step) | at most 13 ns | 12.7 ns | ff_hot | extracted cmp |
 | Comparator delay on the fine ramp (cmp_step) | 5 to 20 ns | 12.2 to 17.6 ns | tt | extracted cmp |
-| Systematic DNL step below a coarse boundary (fine_gain) | at most 0.33 LSB | 0.22 LSB | ff_hot | extracted core |
-| CMP1-CMP2 offset difference at every corner, 20 seeds (offset) | at most 0.18 mV | 0.161 mV | ss_cold | extracted core |
+| Systematic DNL step below a coarse boundary (fine_gain) | at most 0.33 LSB | 0.23 LSB | ff_hot | extracted core |
+| CMP1-CMP2 offset difference at every corner, 20 seeds (offset) | at most 0.18 mV | **0.189 mV, unmet** | ff_hot | extracted core |
+| Corrected edges of codes 1 and 511 against x = 1 and 511 (model) | at most 1.5 LSB | 1.27 LSB | ss_cold | model |
 
-The boundary DNL that these give, 0.45 to 0.74 LSB at three sigma, is worked out in the note
-"Linearity at a coarse boundary", and the runs at the corner crossings and with mismatch, outside
-CI, in the note "Corner crossings and mismatch", both in doc/.
+Two rows are unmet and stand in `signoff/pending` with their figures, so the column ends SIGNOFF
+OPEN:
+
+- Code 510 is empty at ff_hot (DNL -1). At the top step no later lock can cover a slow CMP1
+  decision, and the drawn comparator takes 47 ns to decide 2 mV at ff_hot. Four attempts are
+  recorded in the design failure notes.
+- The offset difference's 20-seed sigma is near 0.17 mV, against the project's 0.18 mV, and the
+  seeds that the last change brought read 0.184 and 0.189 mV at ss_cold and ff_hot. Three attempts
+  are recorded in the design failure notes. The model's DNL at three sigma of its own seeded
+  difference is 0.56 LSB.
+
+The runs at the corner crossings and with mismatch, outside CI, are in the note "Corner crossings
+and mismatch".
 
 The drawn cells each have a configuration of their own, signoff/rampnet.toml and signoff/cmp.toml,
 which check DRC in KLayout's deck and Magic's full rules, LVS with Magic and Netgen, and one row on
-the extracted cell (lock_shift and az_stability). Both end SIGNOFF PASS.
+the extracted cell (lock_shift and az_stability). Both end SIGNOFF PASS. Four planted faults are
+caught: a C1 unit wired to X2 (LVS) and undersized lock dummies (lock_shift) in rampnet, bottom-plate
+switches with one finger instead of two (model_range), and the CMP2 code without its 16-count
+correction (logic).
 
 ![rampnet](doc/rampnet.png)
 
 ![cmp](doc/cmp.png)
 
 `bash .ci/run` on a clean clone with an empty HOME (pytest, then `signoff run` on the three
-configurations) took 630 s and 659 s of wall time on 8 cores in its two runs of 2026-12-23: both
-times 69 tests passed with one expected failure, rampnet and cmp ended SIGNOFF PASS and the column SIGNOFF OPEN with only its
-pending rows open.
-
-The rows in `signoff/pending` are still open: the real-number model and the linearity rows it
-judges, the model's agreement with the transistors, the logic bench and the OpenROAD flow of the
-control logic, the planted faults of the model and the logic, and the datasheet.
+configurations) took 29 min 50 s of wall time and 164 CPU minutes on 8 cores on 2026-12-23 (commit
+cfa3110), while a mismatch run outside CI used four of the cores: 87 tests passed with one expected
+failure, rampnet and cmp ended SIGNOFF PASS, and the column SIGNOFF FAIL on the two unmet rows, which
+were then listed in `signoff/pending`. The model bench costs about 6 CPU minutes a corner, the
+agreement bench about 7 and the OpenROAD flow about 3; the two earlier runs of the day, before those
+benches, took 630 s and 659 s.
 
 ## Use
 
@@ -126,7 +156,8 @@ every configuration in signoff/, the drawn cells first. Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws rampnet and cmp with layout/core.py into build/layout/ |
-| `make plots` | writes the layout pictures in doc/ with layout/plot.py |
+| `make flow` | runs the stock OpenROAD flow on column_ctrl with flow/flow.py, in build/flow/ |
+| `make plots` | writes the layout pictures with layout/plot.py, and the conversion and transfer plots with doc/plots.py from a waveform run and the model bench of the last `signoff run` |
 | `make crossings` | the shortest bench of each block at the six corner crossings, outside CI |
 | `make mismatch` | the convert bench at tt with five fixed mismatch seeds, outside CI |
 
@@ -136,7 +167,8 @@ every configuration in signoff/, the drawn cells first. Other targets:
 
 The project needs `signoff`, the sign-off command installed on this machine, along with
 ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python's klayout module (which draws
-the core) and the Magic and Netgen that signoff runs for DRC and LVS. `signoff run` prints a
+the core and the plots), the OpenROAD flow scripts at `$FLOW_HOME` with OpenROAD and Yosys (the
+flow bench), and the Magic and Netgen that signoff runs for DRC and LVS. `signoff run` prints a
 verdict on its last line. Only SIGNOFF PASS means the column is signed off. SIGNOFF OPEN
 means that every check that failed is listed in `signoff/pending`, with its reason.
 
@@ -147,9 +179,11 @@ means that every check that failed is listed in `signoff/pending`, with its reas
 | spice/ | bias, sh, rampnet, cmp and the column netlist |
 | layout/ | klayout.db script of the core and the script of its pictures |
 | rtl/ | column_ctrl |
-| benches/ | ngspice decks, their stimulus generator and post script |
-| measure/ | code error, raw error, latency and wake shift, in Python |
+| model/ | real-number model of the analog column, the bench's ramps, and its characterisation from block runs |
+| benches/ | ngspice decks, their stimulus generator and post script, the model, agreement and logic benches |
+| measure/ | code error, raw error, latency, wake shift, DNL and INL, in Python |
+| flow/ | OpenROAD flow script, configuration and SDC of column_ctrl |
 | tests/ | pytest of the measurements, the Icarus test of column_ctrl, planted faults |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | configurations of the runs outside CI |
-| doc/ | design review, linearity budget, crossings, design failure notes, layout pictures |
+| doc/ | datasheet, design review, linearity budget, crossings, design failure notes, plots |
