@@ -83,9 +83,9 @@ says so, and its row is in ``signoff/pending``.
      - CPU time. One conversion takes about 30 s.
      - One ngspice process a bench and corner; the first netlist timed before bench sizes
        are fixed.
-     - CI wall time, in the README (29 min 50 s on 8 cores with the model, agreement, logic and
-       flow benches, clean clone of 2026-12-23, four cores shared with a run outside CI); one
-       conversion takes about 36 s of ngspice time with the extracted core.
+     - CI wall time, in the README: 18 min 28 s and 124 CPU minutes on 8 cores with the model,
+       agreement, logic and flow benches (clean clone of commit a6cc909, 2026-12-23); one conversion
+       takes about 36 s of ngspice time with the extracted core.
    * - R10
      - medium
      - PD or RST_N during a conversion; PD tied low from reset.

@@ -132,12 +132,12 @@ correction (logic).
 ![cmp](doc/cmp.png)
 
 `bash .ci/run` on a clean clone with an empty HOME (pytest, then `signoff run` on the three
-configurations) took 29 min 50 s of wall time and 164 CPU minutes on 8 cores on 2026-12-23 (commit
-cfa3110), while a mismatch run outside CI used four of the cores: 87 tests passed with one expected
-failure, rampnet and cmp ended SIGNOFF PASS, and the column SIGNOFF FAIL on the two unmet rows, which
-were then listed in `signoff/pending`. The model bench costs about 6 CPU minutes a corner, the
-agreement bench about 7 and the OpenROAD flow about 3; the two earlier runs of the day, before those
-benches, took 630 s and 659 s.
+configurations) took 18 min 28 s of wall time and 124 CPU minutes on 8 cores on 2026-12-23 (commit
+a6cc909): 87 tests passed with one expected failure, rampnet and cmp ended SIGNOFF PASS, and the
+column SIGNOFF OPEN with only its two listed rows open. Its figures equal those of the run on
+cfa3110 above, which took 29 min 50 s while a mismatch run outside CI used four of the cores. The
+model bench costs about 6 CPU minutes a corner, the agreement bench about 7 and the OpenROAD flow
+about 3.
 
 ## Use
 
