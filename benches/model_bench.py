@@ -35,7 +35,10 @@ def main():
             cases[name] = folder / f"model_{name}.txt"
         sweep = [f"+first={FIRST}", f"+last={LAST}", f"+step={STEP}"]
         with ThreadPoolExecutor(len(cases)) as pool:
-            outputs = {name: pool.submit(characterise.convert, image, path, folder / f"transfer_{name}.txt", *sweep)
+            # the nominal sweep is transfer.txt, which the datasheet's plots read
+            outputs = {name: pool.submit(characterise.convert, image, path,
+                                         folder / ("transfer.txt" if name == "nominal" else f"transfer_{name}.txt"),
+                                         *sweep)
                        for name, path in cases.items()}
             results = {name: linearity.measure(linearity.read_transfer(future.result()))
                        for name, future in outputs.items()}
@@ -43,8 +46,6 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    # the nominal case, for the datasheet's plots
-    (folder / "transfer.txt").write_text((folder / "transfer_nominal.txt").read_text())
     linearity.write_table(folder / "linearity.txt", *results["nominal"][1:])
 
     for name, (figures, _, _) in results.items():
@@ -55,12 +56,12 @@ def main():
         "dnl_min_lsb": min(figures["dnl_min_lsb"] for figures, _, _ in results.values()),
         "inl_max_lsb": max(figures["inl_max_lsb"] for figures, _, _ in results.values()),
         "inl_min_lsb": min(figures["inl_min_lsb"] for figures, _, _ in results.values()),
+        "range_error_lsb": max(abs(figures[end]) for figures, _, _ in results.values()
+                               for end in ("range_low_lsb", "range_high_lsb")),
     }
     for name, value in values.items():
         print(f"parameter {name} {value:.5g}", file=sys.stderr)
     print(f"offset_sigma_mv = {sigma:.4f}")
-    worst["range_error_lsb"] = max(abs(figures[end]) for figures, _, _ in results.values()
-                                   for end in ("range_low_lsb", "range_high_lsb"))
     for name, value in worst.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -103,7 +103,7 @@ says so, and its row is in ``signoff/pending``.
      - low
      - Noise stretch. Cs = 50 fF gives 314 to 385 uV of kT/C alone.
      - Cs = 100 fF.
-     - noise bench.
+     - noise bench, stretch row: 270 uV at worst, ff_hot (CI run of 9509fef, extracted cmp).
    * - 1
      - high
      - S_p opened half a clock before the auto-zero leaves 39% of its injection unstored
@@ -132,17 +132,19 @@ says so, and its row is in ``signoff/pending``.
        line sits on the IBIAS diode, which still carries current. The bias_wake bench and
        the first wake conversion start from PD with the comparators' floating nodes at
        0 V, their fully leaked level.
-     - bias_wake bench (one start, from the leaked state); wake bench (a wake from the
-       leaked state and one after 1.2 us of PD).
+     - bias_wake bench (one start, from the leaked state): 45.9 to 56.4 ns; wake bench (a wake
+       from the leaked state and one after 1.2 us of PD): 0, 1 and 0 LSB at tt, ss_cold and ff_hot
+       (CI run of 9509fef).
    * - 4
      - medium
      - A downward shift of X1 when S1 opens cannot be corrected (B1 is never negative) and
        empties the codes just below each coarse boundary.
      - S1 is bootstrapped, and dummies on X1 and X2 take back its injection. The project's
        row ``lock_shift`` holds the downward shift at lock to half an LSB at 0.24, 0.5 and
-       0.8 V. The measured shift is to go into the model.
-     - rampnet_lock bench, -0.22 mV worst (signoff run, schematic); the model is not built
-       yet.
+       0.8 V. The model takes X1's level after lock, shift and settling together, from its
+       slice runs at 0.2375, 0.5 and 0.8 V.
+     - rampnet_lock bench: no downward shift at any corner, +0.074 mV at the lowest (CI run of
+       9509fef, extracted rampnet); model bench, no code missing below any coarse boundary.
    * - 5
      - medium
      - PD clearing VALID conflicted with VALID held to the next hold; a readout would lose
@@ -241,7 +243,8 @@ says so, and its row is in ``signoff/pending``.
      - None in the circuit. The two never decide together in the fine phase, because X2 sits
        half a step below X1. In the coarse phase CMP2's decisions are not used, and a delayed
        CMP1 decision is a late lock, which CMP2 covers. The offset bench makes them trip apart.
-     - offset bench (staggered trips).
+     - offset bench (staggered trips): every seed trips, 0.100 mV sigma at tt (CI run of
+       9509fef).
    * - C2
      - low
      - The drawn comparator is about twice as slow as its schematic, mostly from wiring on its

@@ -124,8 +124,7 @@ module column_model (
   // fine ramp moves X, otherwise the step delay at the overdrive that X settles to.
   logic out[1:2];
   logic next[1:2];         // value of a scheduled change
-  bit   busy[1:2];         // a change is scheduled
-  bit   waiting1 = 1'b0, waiting2 = 1'b0;  // copies that the drivers can wait on
+  bit   waiting1 = 1'b0, waiting2 = 1'b0;  // a change is scheduled; scalars, so that wait works
   real  due[1:2];
   real  crossed[1:2];      // when the input last crossed the trip level
   real  margin[1:2];       // X above the trip level, mV
@@ -133,7 +132,6 @@ module column_model (
 
   initial begin
     out = '{1'b0, 1'b0};
-    busy = '{1'b0, 1'b0};
     margin = '{0.0, 0.0};
     c1 = 1'b0;
     c2 = 1'b0;
@@ -145,8 +143,11 @@ module column_model (
     return step_delay_ns + step_charge / overdrive_mv;
   endfunction
 
+  function automatic bit busy(input int k);
+    return k == 1 ? waiting1 : waiting2;
+  endfunction
+
   task automatic reschedule(input int k, input bit pending, input real at, input logic value);
-    busy[k] = pending;
     due[k] = at;
     next[k] = value;
     if (k == 1) begin
@@ -159,9 +160,8 @@ module column_model (
   endtask
 
   task automatic finish(input int k);
-    if (!busy[k] || $realtime < due[k] - 0.001)  // delays round to the picosecond
+    if (!busy(k) || $realtime < due[k] - 0.001)  // delays round to the picosecond
       return;
-    busy[k] = 1'b0;
     out[k] = next[k];
     if (k == 1) begin
       waiting1 = 1'b0;
@@ -203,7 +203,7 @@ module column_model (
     if ((previous > 0.0) != value)
       crossed[k] = $realtime - (span > 0.0 ? span * present / (present - previous) : 0.0);
     if (value == out[k]) begin
-      if (busy[k])
+      if (busy(k))
         reschedule(k, 1'b0, 0.0, value);  // back before the output moved
       return;
     end
@@ -212,7 +212,7 @@ module column_model (
     at = crossed[k] + delay;
     if (at < $realtime)
       at = $realtime;
-    if (!busy[k] || at < due[k])
+    if (!busy(k) || at < due[k])
       reschedule(k, 1'b1, at, value);
   endtask
 

@@ -43,7 +43,8 @@ XMe4p ramp_late ramp_onb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 a
 * switch is open, and the gate is then connected across it with its bottom on RAMPC. The bottom
 * is grounded only after the gate has fallen (lkd), so RAMPC never sees a path to VSS. XMoa keeps
 * the gate's discharge path within the 1.8 V rating.
-* S1: W = 4 with the boosted gate settles 4 pF to 0.03 LSB before the lock at ss_cold
+* S1: W = 4 with the boosted gate. X1 still locks 1.2 to 1.8 mV below the staircase at ss_cold,
+* mostly from the 200 ohm sources of the staircase and references.
 XMs1 X1 g1 RAMPC VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 150 fF, ten times the gate load it boosts
 XCb1 t1 bs1 sky130_fd_pr__cap_mim_m3_1 W=8.7 L=8.7
