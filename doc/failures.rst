@@ -290,3 +290,14 @@ None holds the row at both corners with the delay rows met, and the row stays in
 ``signoff/pending`` with its figure. The model bench takes its own sigma of the same difference at
 the fine-ramp slope (0.145 mV at ss_cold, 0.129 mV at ff_hot) and finds the largest DNL at three
 sigma to be 0.56 LSB, inside the 0.8 LSB that the row protects.
+
+Co-simulation hang
+------------------
+
+One clean-clone CI run on 2026-12-23 stopped for 25 minutes in the agreement bench at ss_cold, whose
+column run had used no CPU time since its start: both of its threads waited on a futex, ngspice's
+and the Icarus thread that d_cosim runs column_ctrl in. ngspice's d_cosim hands control between the
+two with condition variables that carry no predicate, so a lost or spurious wakeup can leave both
+waiting. This is a fault of the simulator, not of the design, and the same deck ran to its end in
+every other run of the day (three CI runs and three single-bench runs at each corner). The run was
+stopped and CI was run again on the same commit. No bench retries a hung run, so a hang fails CI.
