@@ -294,10 +294,12 @@ sigma to be 0.56 LSB, inside the 0.8 LSB that the row protects.
 Co-simulation hang
 ------------------
 
-One clean-clone CI run on 2026-12-23 stopped for 25 minutes in the agreement bench at ss_cold, whose
-column run had used no CPU time since its start: both of its threads waited on a futex, ngspice's
-and the Icarus thread that d_cosim runs column_ctrl in. ngspice's d_cosim hands control between the
-two with condition variables that carry no predicate, so a lost or spurious wakeup can leave both
-waiting. This is a fault of the simulator, not of the design, and the same deck ran to its end in
-every other run of the day (three CI runs and three single-bench runs at each corner). The run was
-stopped and CI was run again on the same commit. No bench retries a hung run, so a hang fails CI.
+Two clean-clone CI runs on 2026-12-23 stopped in the agreement bench at ss_cold, whose column run
+had used no CPU time since its start. A debugger showed ngspice in Cosim_setup and the Icarus thread
+in run_vvp, each waiting on its own condition variable: the start-up hand-over of d_cosim had lost
+its wakeup. ngspice's d_cosim passes control between the two threads with condition variables that
+carry no predicate, so a wakeup sent before the other side waits is lost, which can happen when the
+starting thread is descheduled on a loaded machine. The agreement bench started its column run
+together with four block runs of its own. It now runs the block runs first and the column run
+alone. No bench retries a hung run, so a hang still fails CI. The earlier three CI runs of the day,
+with the same deck, ran to their end.
