@@ -3,6 +3,7 @@
 import os
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
@@ -37,12 +38,11 @@ def model_codes(folder):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    # The column run starts alone: ngspice's d_cosim hand-over to Icarus can lose its first wakeup
-    # when the machine is overloaded at that moment, and then both threads wait for ever.
     try:
-        model = model_codes(folder)
-        transistors = transistor_codes(folder / "column")
-        pairs = list(zip(stimulus.INPUTS, transistors, model))
+        with ThreadPoolExecutor(2) as pool:
+            transistors = pool.submit(transistor_codes, folder / "column")
+            model = pool.submit(model_codes, folder)
+            pairs = list(zip(stimulus.INPUTS, transistors.result(), model.result()))
     except (characterise.RunError, SystemExit, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1

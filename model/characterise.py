@@ -78,6 +78,18 @@ def compose(deck, folder, params=None, seed=None, replace=None):
     if "SIGNOFF_VDDD" in os.environ:
         text = re.sub(r"^\.param vddd=\S+$", f".param vddd={os.environ['SIGNOFF_VDDD']}", text, flags=re.M)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # ngspice lowers the case of the netlist, sim_args included, so a co-simulation image is linked
+    # into the run folder under a lower-case name, as signoff does for its own decks.
+    def link(match):
+        target = folder / f"cosim{link.count}.vvp"
+        link.count += 1
+        if target.is_symlink() or target.exists():
+            target.unlink()
+        target.symlink_to(match.group(1))
+        return f'sim_args=["./{target.name}"]'
+    link.count = 0
+    text = re.sub(r'sim_args=\["([^"]+)"\]', link, text)
     (folder / "run.sp").write_text(text + "\n")
     return folder / "run.sp"
 
