@@ -291,15 +291,15 @@ None holds the row at both corners with the delay rows met, and the row stays in
 the fine-ramp slope (0.145 mV at ss_cold, 0.129 mV at ff_hot) and finds the largest DNL at three
 sigma to be 0.56 LSB, inside the 0.8 LSB that the row protects.
 
-Co-simulation hang
-------------------
+Co-simulation image not found in a clone with capitals in its path
+-------------------------------------------------------------------
 
-Two clean-clone CI runs on 2026-12-23 stopped in the agreement bench at ss_cold, whose column run
-had used no CPU time since its start. A debugger showed ngspice in Cosim_setup and the Icarus thread
-in run_vvp, each waiting on its own condition variable: the start-up hand-over of d_cosim had lost
-its wakeup. ngspice's d_cosim passes control between the two threads with condition variables that
-carry no predicate, so a wakeup sent before the other side waits is lost, which can happen when the
-starting thread is descheduled on a loaded machine. The agreement bench started its column run
-together with four block runs of its own. It now runs the block runs first and the column run
-alone. No bench retries a hung run, so a hang still fails CI. The earlier three CI runs of the day,
-with the same deck, ran to their end.
+Clean-clone CI runs in a folder from mktemp (whose name has capitals) stopped in the agreement bench:
+twice its column run hung at start, with ngspice in Cosim_setup and the Icarus thread in run_vvp,
+and once every conversion read code 0 with "mismatched XSPICE/co-simulator input counts: 5/0". The
+log held the cause: ngspice lowers the case of the netlist, sim_args included, so the absolute path
+to build/column_ctrl.vvp pointed at no file. Earlier CI runs in lower-case folders passed. signoff's
+own decks were not hit, because signoff links the image into each run folder under a lower-case
+name. The model's block runs now do the same: model/characterise.py links every sim_args file into
+the run folder as cosimN.vvp and refers to it there. A deck composed in a folder named with capitals
+then runs with its ports found.
