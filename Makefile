@@ -5,7 +5,7 @@ CONFIG := signoff/rajramp_column.toml
 CORNER ?= tt
 STIMULI := $(foreach bench,function convert wake supply agreement,build/stimulus/$(bench).spice)
 
-.PHONY: all test convert crossings mismatch layout plots flow clean
+.PHONY: all test convert crossings mismatch layout plots flow clean top histogram
 
 all: build/column_ctrl.vvp $(STIMULI) layout
 
@@ -63,3 +63,27 @@ test: all
 
 clean:
 	rm -rf build
+
+# Outside CI: x = 506 to 511.75 in quarter-LSB steps on the transistors, in three runs with their
+# own dark and full-scale points, then the model at the same inputs. Each bench takes three ngspice
+# processes at a corner, so the corners go one at a time.
+top: all $(foreach group,1 2 3,build/stimulus/top$(group).spice)
+	signoff sim crossings/top.toml top top_model --corner tt,ss_cold,ff_hot -j 1 --out build/top || status=$$?; \
+	for corner in tt ss_cold ff_hot; do \
+		echo "$$corner, transistors"; cat build/top/spec/top/$$corner/command.log; \
+		echo "$$corner, model"; cat build/top/spec/top_model/$$corner/command.log; \
+	done; exit $${status:-0}
+
+# Outside CI: a sine-wave code-density record of 65,536 conversions in the model at ss_cold and
+# ff_hot, on the parameters of the model bench at each corner, beside the bench's ramp sweeps. Each
+# step runs three simulator processes at most, so the corners go one at a time. A missed model row
+# fails signoff sim but leaves the bench's files, so the records still run and the status is kept.
+HISTOGRAM_CORNERS := ss_cold ff_hot
+
+histogram: layout
+	for corner in $(HISTOGRAM_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --out build/histogram/$$corner || status=$$?; \
+	done; \
+	$(PYTHON) benches/histogram.py --out build/histogram/records \
+		$(foreach corner,$(HISTOGRAM_CORNERS),build/histogram/$(corner)/spec/model/$(corner)) || exit $$?; \
+	exit $${status:-0}

@@ -3,7 +3,7 @@
 DNL and INL are the worst over a CMP2 offset of minus three sigma, zero and plus three sigma of the
 CMP1-CMP2 difference that the seeded slices give at this corner. range_error_lsb is the worst distance
 of the corrected edges of codes 1 and 511 from x = 1 and 511, which the project's row model_range holds
-to 1.5 LSB.
+to 1.5 LSB. model_memory_mb is the peak resident memory of the largest of the three vvp sweeps.
 """
 
 import os
@@ -36,12 +36,13 @@ def main():
         sweep = [f"+first={FIRST}", f"+last={LAST}", f"+step={STEP}"]
         with ThreadPoolExecutor(len(cases)) as pool:
             # the nominal sweep is transfer.txt, which the datasheet's plots read
-            outputs = {name: pool.submit(characterise.convert, image, path,
+            outputs = {name: pool.submit(characterise.convert_measured, image, path,
                                          folder / ("transfer.txt" if name == "nominal" else f"transfer_{name}.txt"),
                                          *sweep)
                        for name, path in cases.items()}
-            results = {name: linearity.measure(linearity.read_transfer(future.result()))
-                       for name, future in outputs.items()}
+            sweeps = {name: future.result() for name, future in outputs.items()}
+        results = {name: linearity.measure(linearity.read_transfer(output)) for name, (output, _) in sweeps.items()}
+        memory = max(peak for _, peak in sweeps.values())
     except (characterise.RunError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -62,6 +63,7 @@ def main():
     for name, value in values.items():
         print(f"parameter {name} {value:.5g}", file=sys.stderr)
     print(f"offset_sigma_mv = {sigma:.4f}")
+    print(f"model_memory_mb = {memory:.1f}")
     for name, value in worst.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -57,9 +57,18 @@ module model_tb;
       vin = 0.2 + inputs[held] * LSB;
   end
 
+  // HANG CHECK
+  // A conversion takes 95 clocks; 200 without VALID is a hang. The loop below restarts the timer
+  // by disabling it, because Icarus keeps every thread of a fork ended by join_any and disable.
+  int done = 0;
+
+  always begin : watchdog
+    #2000;
+    $fatal(1, "model_tb: no VALID within 200 clocks after conversion %0d", done);
+  end
+
   initial begin
     string path;
-    int    done = 0;
     read_inputs();
     if (!$value$plusargs("out=%s", path))
       $fatal(1, "model_tb: no +out=FILE");
@@ -71,21 +80,34 @@ module model_tb;
 
     #22 rst_n = 1'b1;
     while (done < inputs.size()) begin
-      // a conversion takes 95 clocks; 200 without VALID is a hang
-      fork : convert
-        @(posedge valid);
-        begin
-          #2000;
-          $fatal(1, "model_tb: no VALID within 200 clocks after conversion %0d", done);
-        end
-      join_any
-      disable convert;
+      disable watchdog;
+      @(posedge valid);
       #1 $fdisplay(output_file, "%0.6f %0d", x_held, code);
       done += 1;
     end
     $fclose(output_file);
     $display("conversions = %0d", done);
+    report_memory();
     $finish;
   end
+
+  // PEAK MEMORY
+  // vvp reads its own high-water mark, because the rusage that its parent collects also counts
+  // the parent's pages from before the exec.
+  task automatic report_memory();
+    int    file, kilobytes, found;
+    string line;
+    found = 0;
+    file = $fopen("/proc/self/status", "r");
+    if (file == 0)
+      $fatal(1, "model_tb: cannot read /proc/self/status");
+    while (!found && $fgets(line, file) > 0)
+      if ($sscanf(line, "VmHWM: %d kB", kilobytes) == 1)
+        found = 1;
+    $fclose(file);
+    if (!found)
+      $fatal(1, "model_tb: no VmHWM in /proc/self/status");
+    $display("peak_memory_kb = %0d", kilobytes);
+  endtask
 
 endmodule

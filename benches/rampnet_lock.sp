@@ -1,18 +1,31 @@
-rampnet lock: shift of X1 when S1 opens, at three staircase levels
+rampnet lock: shift and excursion of X at the lock, at three staircase levels
 .include spice/rampnet.spice
 .param vddd=1.8
 
-* SUPPLIES AND REFERENCES
+* SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vref vref_src 0 0.5
-vrefh vrefh_src 0 0.51875
-rref vref_src vref 200
-rrefh vrefh_src vrefh 200
-vfine fine_src 0 0.5
-rfine fine_src rampf 200
 
-* STAIRCASE LEVELS, one copy of rampnet each
+* REFERENCES, FINE RAMP AND STAIRCASE LEVELS
+* Each copy of rampnet has its own sources, as one column sees them through 200 ohm.
+vrefl vrefl_src 0 0.5
+vrefm vrefm_src 0 0.5
+vreft vreft_src 0 0.5
+rrefl vrefl_src vrefl 200
+rrefm vrefm_src vrefm 200
+rreft vreft_src vreft 200
+vrefhl vrefhl_src 0 0.51875
+vrefhm vrefhm_src 0 0.51875
+vrefht vrefht_src 0 0.51875
+rrefhl vrefhl_src vrefhl 200
+rrefhm vrefhm_src vrefhm 200
+rrefht vrefht_src vrefht 200
+vfinel finel_src 0 0.5
+vfinem finem_src 0 0.5
+vfinet finet_src 0 0.5
+rfinel finel_src rampfl 200
+rfinem finem_src rampfm 200
+rfinet finet_src rampft 200
 vlow low_src 0 0.2375
 vmid mid_src 0 0.5
 vtop top_src 0 0.8
@@ -20,17 +33,20 @@ rlow low_src low 200
 rmid mid_src mid 200
 rtop top_src top 200
 
-* LOCK at 50 ns and back at 150 ns, through a kit buffer as from the control logic
-vlock lock_src 0 pwl(0 0 50n 0 50.2n {vddd} 150n {vddd} 150.2n 0)
+* LOCK
+* High for the first 10 ns, which charges the S1 and S2 bootstrap capacitors as the column's
+* power-down does, then low while X settles, high at 50 ns and back at 150 ns. Driven through a kit
+* buffer as from the control logic.
+vlock lock_src 0 pwl(0 {vddd} 10n {vddd} 10.2n 0 50n 0 50.2n {vddd} 150n {vddd} 150.2n 0)
 rlock lock_src lock_i 200
 xblock lock_i 0 0 vddd vddd lock sky130_fd_sc_hd__buf_2
 
 * DEVICES UNDER TEST
 * Each X carries the sampling side's load: Cs in series with the comparator input, S_h, its well
 * and wiring, about 20 fF.
-xlow low rampf vref vrefh xl1 xl2 lock vdda 0 rampnet
-xmid mid rampf vref vrefh xm1 xm2 lock vdda 0 rampnet
-xtop top rampf vref vrefh xt1 xt2 lock vdda 0 rampnet
+xlow low rampfl vrefl vrefhl xl1 xl2 lock vdda 0 rampnet
+xmid mid rampfm vrefm vrefhm xm1 xm2 lock vdda 0 rampnet
+xtop top rampft vreft vrefht xt1 xt2 lock vdda 0 rampnet
 cl1 xl1 0 20f
 cl2 xl2 0 20f
 cm1 xm1 0 20f
@@ -61,6 +77,25 @@ meas tran before find v(xm2) at=49n
 meas tran after find v(xm2) at=100n
 let x2_step_mv = (after - before) * 1000
 print x_shift_mv x2_step_mv
+
+* EXCURSION AT THE LOCK
+* Outside the band between X's level before LOCK and its final locked level, from LOCK to 10 ns
+* after it, which covers the bottom-plate transfer. X2's designed drop of half a step stays inside
+* the band, so only a glitch counts.
+foreach number 1 2
+  let worst = 0
+  foreach copy l m t
+    meas tran start find v(x{$copy}{$number}) at=49n
+    meas tran final find v(x{$copy}{$number}) at=100n
+    meas tran peak max v(x{$copy}{$number}) from=50n to=60n
+    meas tran dip min v(x{$copy}{$number}) from=50n to=60n
+    let excursion = max(0, max(peak - max(start, final), min(start, final) - dip)) * 1000
+    echo "x{$copy}{$number} excursion $&excursion mV"
+    let worst = max(worst, excursion)
+  end
+  let x{$number}_excursion_mv = worst
+end
+print x1_excursion_mv x2_excursion_mv
 
 * BREAK BEFORE MAKE
 * A switch counts as off once its gate is within 0.35 V of its source, below any threshold at

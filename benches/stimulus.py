@@ -17,6 +17,9 @@ GATED = 100
 DARK = [7.625, 7.875, 8.125, 8.375]
 FULL = [495.625, 495.875, 496.125, 496.375]
 INPUTS = [37.4, 63.75, 125.9, 160.25, 289.3, 319.75, 448.25, 472.6]
+TOP = [506 + n / 4 for n in range(24)]       # quarter-LSB grid up to 511.75
+TOP_GROUPS = 3
+TOP_AGREEMENT = [508.25, 509.25, 510.25]
 
 
 def vin(x):
@@ -43,7 +46,18 @@ def convert():
 
 
 def agreement():
-    return gated(INPUTS, ["input"] * 8)
+    return gated(INPUTS + TOP_AGREEMENT, ["input"] * 8 + ["top"] * 3)
+
+
+def top(group):
+    """One of three groups of the top inputs, each with its own dark and full-scale points.
+
+    A run of 16 conversions, as long as the convert bench, ends well inside signoff's 30-minute run
+    limit. All 24 inputs in one run of 32 conversions did not end within it on a loaded machine.
+    """
+    size = len(TOP) // TOP_GROUPS
+    xs = TOP[(group - 1) * size:group * size]
+    return gated(DARK + xs + FULL, ["dark"] * 4 + ["input"] * len(xs) + ["full"] * 4)
 
 
 def wake():
@@ -85,7 +99,7 @@ def waveform():
 
 
 SCHEDULES = {"function": function, "convert": convert, "wake": wake, "supply": supply, "waveform": waveform,
-             "agreement": agreement}
+             "agreement": agreement, "top1": lambda: top(1), "top2": lambda: top(2), "top3": lambda: top(3)}
 
 
 # WAVEFORMS

@@ -303,3 +303,65 @@ own decks were not hit, because signoff links the image into each run folder und
 name. The model's block runs now do the same: model/characterise.py links every sim_args file into
 the run folder as cosimN.vvp and refers to it there. A deck composed in a folder named with capitals
 then runs with its ports found.
+
+Bottom plates floating at the lock
+----------------------------------
+
+At the lock S1 and S2 open first, then S3 and S4 open and S5 and S6 close with a break before the
+make. While the bottom plates float in that gap, the fall of S3's and S4's gates couples their
+channel and overlap charge onto bot1 and bot2, about 100 fF each, and X1 and X2 follow them down by
+about 35 mV for 2 ns. At every step but the last CMP1 has decided before the lock, but at the forced
+lock of step 16 it is still integrating a few mV of overdrive, and the dip takes that back: with the
+first design x = 508 to 511.75 all read 511 at tt and ff_hot, and codes 509 and 510 were empty at tt
+(``make top``, see the linearity note). The ``rampnet_lock`` bench now prints the excursion of X
+outside the band between its level before LOCK and its locked level. On the extracted rampnet of
+that design it was 41, 37 and 46 mV for X1 and 21, 18 and 26 mV for X2 at tt, ss_cold and ff_hot.
+
+Most of the dip forms while S3 is near its threshold, where it still conducts too weakly to hand the
+released charge back to VREF, and then from the gate overlap once it is off. The attempts below were
+run in the ``rampnet_lock`` bench on the extracted rampnet with the timing network edited in the
+netlist, outside CI, and give the worst X1 and X2 excursion over the three corners:
+
+- Half-width dummies on bot1 and bot2 driven by lkd, by a delayed lkd1, or by an inverter on ref_on:
+  the dummy's channel forms either while S3 still conducts, so VREF supplies it, or after S3 is off,
+  so the dip is followed by a rise of the same size (X1 16 to 26 mV down and up to 32 mV up).
+- S3 and S5 gates from matched inverter buffers: their fast edges split the channel charge evenly,
+  and the dip grew to 55 mV.
+- The S3 and S5 gate nodes shorted by a pulse-driven transmission gate, so their gate charges move
+  in equal and opposite steps: 22 mV, because S3's gate holds its channel charge while S5's is off.
+- A small S3 and S5 that alone bridge the gap, the wide ones switching while a small one holds the
+  plate: 19 to 25 mV, since the small switch cannot hold the plate against the wide one's charge.
+- Added bottom-plate capacitance, as an ideal 0.3, 0.5 and 0.9 pF to VSS: 11, 8.6 and 5.9 mV, and
+  the plates recover more slowly once S5 is on.
+- ramp_on started by a delayed lkdb, so that its rise overlaps the fall of ref_on throughout S3's
+  turn-off: the plate dip cancels, which leaves only the part from S1's opening (X1 6.9 to 9.1 mV),
+  but ramp_on then passes 0.85 V before ref_on at tt and ff_hot, and the break-before-make gap
+  falls to -0.4 ns. A longer delay restores the gap at ss_cold only.
+
+The design now cross-couples the non-overlap NOR gates directly (ref_on = NOR(lkd, ramp_on),
+ramp_on = NOR(lkdb, ref_on)) in place of the delayed feedback, so ramp_on starts to rise while ref_on
+is still falling. S5 and S6 are drawn like S3 and S4, two 4 um fingers with the plate outside, so
+their gate overlap on the plate equals that of S3 and S4, and the lkd pull-down of ref_on has
+L = 2, so S3 and S4 turn off slowly enough to hand most of their channel charge to the references.
+On the extracted rampnet (``signoff run signoff/rampnet.toml``, 2026-12-23) X1's excursion is 13.6,
+18.5 and 9.0 mV and X2's 6.4, 4.7 and 8.2 mV at tt, ss_cold and ff_hot. The smallest
+break-before-make gap is 0.31 ns, at ff_hot.
+
+What remains has two parts. At ss_cold ramp_on starts to rise only when ref_on is below about 0.66 V,
+the NOR's PMOS threshold, so about 12 mV of the plate dip is left. At every corner X moves by 4 to
+9 mV while S1 and S2 open, as the fall of their bootstrapped gates and the rise of the dummies' lk
+kick the 200 ohm staircase source through S1 before it is off. The rows ``lock_excursion_x1`` and
+``lock_excursion_x2`` (3 mV) stay in ``signoff/pending`` with these figures.
+
+Model memory growing with every conversion
+------------------------------------------
+
+A 65,536-conversion record in the real-number model was stopped for want of memory. vvp grew by
+about 320 kB a conversion, to 325 MB after 1,000 conversions and 2.7 GB after the 8,449 of one
+sweep. Short Icarus cases showed that Icarus 13.0 never frees the threads of a fork ended by
+join_any and disable, nor a thread disabled while it waits on an event, about 2.7 kB each. The ramp
+source waited for each update in such a fork, about 120 times a conversion, and the comparator
+drivers and the bench's hang check did so more rarely. Each wait is now a plain delay in a named
+block that the hold, a new comparator schedule or the next conversion disables, and a disabled delay
+frees its thread. vvp now peaks at 11 MB for a sweep and 11.7 MB for 65,536 conversions, and the
+codes of a sweep are identical byte for byte.

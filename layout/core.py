@@ -10,15 +10,14 @@ import klayout.db as db
 SIZE = {
     "switch": (2.0, 0.15),    # XMs1, XMs2: two fingers each
     "dummy": (1.5, 0.15),     # XMd1, XMd2: two fingers each
-    "bottom": (4.0, 0.15),    # XMs3, XMs4: two fingers each; XMs5, XMs6
+    "bottom": (4.0, 0.15),    # XMs3 to XMs6: two fingers each
     "boot": (0.84, 0.15),     # XMc, XMt, XMb, XMi, XMoa, XMob
     "z": (0.42, 0.15),        # XMzp, XMzn
     "n": (0.42, 0.15),
     "p": (0.84, 0.15),
     "n_slow": (0.42, 0.5),    # XMdan, XMdbn
+    "n_fall": (0.42, 2.0),    # XMr1a
     "p_slow": (0.84, 0.5),    # XMdap, XMdbp
-    "n_late": (0.42, 1.0),    # XMe2n, XMe4n
-    "p_late": (0.84, 1.0),    # XMe2p, XMe4p
     "nor_p": (1.68, 0.15),    # NOR pull-ups, two in series
     "source": (4.0, 1.0),     # XMt: three fingers; XM8
     "source3": (3.0, 1.0),    # XM6
@@ -46,7 +45,7 @@ SIDE = [  # S1 side, from the outer end inwards; the S2 side is its mirror image
     ("nmos", "dummy", "X1 lk X1 lk X1", None),                   # XMd1
     ("ptap", None, "VSS", None),
     ("nmos", "boot", "g1 VDDA - lk VSS", None),                  # XMoa1, XMob1
-    ("nmos", "bottom", "RAMPF ramp_on bot1 ref_on VREF ref_on bot1", None),  # XMs5, XMs3
+    ("nmos", "bottom", "bot1 ramp_on RAMPF ramp_on bot1 ref_on VREF ref_on bot1", None),  # XMs5, XMs3
     ("ptap", None, "VSS", None),
 ]
 MIRROR = {"t1": "t2", "g1": "g2", "z1": "z2", "bs1": "bs2", "X1": "X2", "bot1": "bot2", "VREF": "VREFH"}
@@ -54,20 +53,15 @@ CENTRE = [
     ("nmos", "n", "lockb LOCK VSS lockb lk", None),                                     # XMlan, XMlbn
     ("nmos", "n_slow", "lkd1 lk VSS lkd1 lkd", None),                                   # XMdan, XMdbn
     ("ptap", None, "VSS", None),
-    ("nmos", "n", "lkdb lkd VSS lkdb ramp_on ref_late VSS lkd ref_on ramp_late VSS", None),  # XMdcn, XMr2a/b, XMr1a/b
+    ("nmos", "n", "lkdb lkd VSS lkdb ramp_on ref_on VSS ramp_on ref_on", None),         # XMdcn, XMr2a/b, XMr1b
+    ("nmos", "n_fall", "ref_on lkd VSS", None),                                         # XMr1a
     ("ntap", None, "VDDA", "VDDA"),
     ("pmos", "p", "lockb LOCK VDDA lockb lk", "VDDA"),                                  # XMlap, XMlbp
     ("pmos", "p_slow", "lkd1 lk VDDA lkd1 lkd", "VDDA"),                                # XMdap, XMdbp
     ("pmos", "z", "z1 lockb VDDA lockb z2", "VDDA"),                                    # XMzp1, XMzp2
-    ("pmos", "nor_p", "ref_on ramp_late - lkd VDDA lkdb - ref_late ramp_on", "VDDA"),   # XMr1d/c, XMr2c/d
-    ("pmos", "p", "lkdb lkd VDDA ref_on ref_onb", "VDDA"),                              # XMdcp, XMe1p
-    ("pmos", "p_late", "ref_late ref_onb VDDA ramp_onb ramp_late", "VDDA"),             # XMe2p, XMe4p
-    ("pmos", "p", "ramp_onb ramp_on VDDA", "VDDA"),                                     # XMe3p
+    ("pmos", "nor_p", "ref_on ramp_on - lkd VDDA lkdb - ref_on ramp_on", "VDDA"),       # XMr1d/c, XMr2c/d
+    ("pmos", "p", "lkdb lkd VDDA", "VDDA"),                                             # XMdcp
     ("ntap", None, "VDDA", "VDDA"),
-    ("ptap", None, "VSS", None),
-    ("nmos", "n", "ref_onb ref_on VSS ramp_on ramp_onb", None),                         # XMe1n, XMe3n
-    ("nmos", "n_late", "ref_late ref_onb VSS ramp_onb ramp_late", None),                # XMe2n, XMe4n
-    ("ptap", None, "VSS", None),
 ]
 CENTRE_AXIS = "z1 lockb VDDA lockb z2"   # this string sits on the mirror axis
 
@@ -75,8 +69,8 @@ CENTRE_AXIS = "z1 lockb VDDA lockb z2"   # this string sits on the mirror axis
 # bottom plate next, so that X is short where it runs beside the gate lines of S1, S2 and their
 # dummies, and shielded from the tracks above.
 TRACKS = [
-    "X1 ramp_late X2", "bot1 ref_late bot2", "VSS", "g1 lkdb g2", "lk", "lkd", "lockb", "ref_on", "ramp_on",
-    "RAMPC", "RAMPF", "VDDA", "z1 z2", "t1 LOCK t2", "bs1 lkd1 bs2", "VREF ref_onb VREFH", "ramp_onb",
+    "X1 X2", "bot1 bot2", "VSS", "g1 lkdb g2", "lk", "lkd", "lockb", "ref_on", "ramp_on",
+    "RAMPC", "RAMPF", "VDDA", "z1 z2", "t1 LOCK t2", "bs1 lkd1 bs2", "VREF VREFH",
 ]
 PROBED = ["lk", "lkd", "ref_on", "ramp_on", "g1", "g2", "bot1", "bot2", "t1", "t2", "bs1", "bs2"]
 PORTS = ["RAMPC", "RAMPF", "VREF", "VREFH", "X1", "X2", "LOCK", "VDDA", "VSS"]

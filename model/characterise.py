@@ -14,6 +14,7 @@ KIT_NAMES = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_h
 OWN_CELLS = re.compile(r"^\.include\s+spice/(bias|sh|rampnet|cmp)\.spice\s*$", re.I)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+PEAK = re.compile(r"^peak_memory_kb = (\d+)$")
 
 LSB_MV = 600.0 / 512.0
 FINE_SLOPE = 37.5 / 320.0            # mV/ns, one coarse step in 32 clocks
@@ -187,8 +188,16 @@ def compile_model(folder):
 
 def convert(image, model_file, output, *arguments):
     """Runs the model bench; arguments are +inputs=FILE or +first, +last and +step."""
+    return convert_measured(image, model_file, output, *arguments)[0]
+
+
+def convert_measured(image, model_file, output, *arguments):
+    """As convert, and also returns the peak resident memory that the vvp process read of itself, in MB."""
     run = subprocess.run(["vvp", "-n", str(image), f"+model={model_file}", f"+out={output}", *arguments],
                          capture_output=True, text=True)
     if run.returncode != 0 or "conversions = " not in run.stdout:
         raise RunError(f"vvp on {model_file}: {(run.stdout + run.stderr).strip()[-400:]}")
-    return output
+    peaks = [int(match.group(1)) for match in map(PEAK.match, run.stdout.splitlines()) if match]
+    if len(peaks) != 1 or peaks[0] <= 0:
+        raise RunError(f"vvp on {model_file}: no single peak_memory_kb in its output")
+    return output, peaks[0] / 1024.0

@@ -128,7 +128,6 @@ module column_model (
   real  due[1:2];
   real  crossed[1:2];      // when the input last crossed the trip level
   real  margin[1:2];       // X above the trip level, mV
-  int   revision1 = 0, revision2 = 0;
 
   initial begin
     out = '{1'b0, 1'b0};
@@ -152,10 +151,10 @@ module column_model (
     next[k] = value;
     if (k == 1) begin
       waiting1 = pending;
-      revision1 += 1;
+      disable drive1.pause1;
     end else begin
       waiting2 = pending;
-      revision2 += 1;
+      disable drive2.pause2;
     end
   endtask
 
@@ -172,24 +171,22 @@ module column_model (
     end
   endtask
 
-  // A change waits for its time or for a new schedule, whichever comes first.
+  // A change waits for its time, and a new schedule cuts the wait short by disabling the pause.
+  // Icarus never frees the threads of a fork ended by join_any and disable, nor a thread disabled
+  // while it waits on an event (about 2.7 kB each), so the pause holds a delay alone.
   always begin : drive1
     wait (waiting1);
-    fork : pending1
+    begin : pause1
       #(due[1] - $realtime);
-      @(revision1);
-    join_any
-    disable pending1;
+    end
     finish(1);
   end
 
   always begin : drive2
     wait (waiting2);
-    fork : pending2
+    begin : pause2
       #(due[2] - $realtime);
-      @(revision2);
-    join_any
-    disable pending2;
+    end
     finish(2);
   end
 

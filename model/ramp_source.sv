@@ -17,9 +17,6 @@ module ramp_source #(
 
   real hold_ns = -1.0e9;
 
-  always @(negedge az)
-    hold_ns = $realtime;
-
   // STAIRCASE
   // Step k rises over 1 ns from H + (2k - 1.5) clocks; the staircase returns at H + 33 clocks.
   function automatic real staircase(input real t);
@@ -84,15 +81,22 @@ module ramp_source #(
   initial begin
     rampc = BOTTOM;
     rampf = VREF;
-    forever begin
-      fork : pause
-        #(next_update($realtime));
-        @(negedge az);
-      join_any
-      disable pause;
-      rampc = staircase($realtime);
-      rampf = fine($realtime);
-    end
+  end
+
+  always begin : pause
+    #(next_update($realtime));
+    rampc = staircase($realtime);
+    rampf = fine($realtime);
+  end
+
+  // A hold restarts the pause from the new hold time. Icarus never frees the threads of a fork
+  // ended by join_any and disable (about 2.7 kB each, a hundred a conversion), so the pause is a
+  // plain delay that the hold disables.
+  always @(negedge az) begin
+    hold_ns = $realtime;
+    disable pause;
+    rampc = staircase($realtime);
+    rampf = fine($realtime);
   end
 
 endmodule

@@ -17,25 +17,20 @@ XMdcn lkdb lkd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 XMdcp lkdb lkd VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * NON-OVERLAP, S3/S4 against S5/S6
-* ref_on = NOR(lkd, ramp_late), ramp_on = NOR(lkdb, ref_late); series PMOS at twice the NMOS width
-XMr1a ref_on lkd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMr1b ref_on ramp_late VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ref_on = NOR(lkd, ramp_on), ramp_on = NOR(lkdb, ref_on); series PMOS at twice the NMOS width.
+* Each gate starts to move only once the other has passed the NOR's threshold, so the fall of
+* ref_on and the rise of ramp_on overlap in time while both switches are off. Their bottom-plate
+* overlap charges then cancel in part, where delayed feedback left the plates floating for 1 ns.
+* L = 2 on the lkd pull-down slows the fall of ref_on, so more of S3's and S4's channel charge
+* drains to the references while they still conduct (plate glitch 25 to 14 mV at tt).
+XMr1a ref_on lkd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMr1b ref_on ramp_on VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMr1c pr1 lkd VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMr1d ref_on ramp_late pr1 VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMr1d ref_on ramp_on pr1 VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMr2a ramp_on lkdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMr2b ramp_on ref_late VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMr2b ramp_on ref_on VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMr2c pr2 lkdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMr2d ramp_on ref_late pr2 VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* minimum inverters start the late chains
-XMe1n ref_onb ref_on VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMe1p ref_onb ref_on VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* L = 1 inverters set the gaps between S3/S4 and S5/S6, 0.68 ns or more at ff_hot
-XMe2n ref_late ref_onb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMe2p ref_late ref_onb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMe3n ramp_onb ramp_on VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMe3p ramp_onb ramp_on VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMe4n ramp_late ramp_onb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMe4p ramp_late ramp_onb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMr2d ramp_on ref_on pr2 VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * S1, S2 onto the staircase, open while LOCK is high
 * Bootstrapped: while the switch is on its gate sits about 1.5 V above RAMPC, because a plain
@@ -81,9 +76,10 @@ XMd2 X2 lk X2 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 * and the top 4 LSB of the range were lost; W = 8 leaves 0.7 mV on bot1 at the lock.
 XMs3 bot1 ref_on VREF VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMs4 bot2 ref_on VREFH VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* W = 4 keeps the bottom plates' lag behind the fine ramp near 2 ns
-XMs5 bot1 ramp_on RAMPF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs6 bot2 ramp_on RAMPF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W = 8 in two fingers with the bottom plate outside, as S3 and S4, so the rise of ramp_on couples
+* as much charge onto the plates as the fall of ref_on takes off
+XMs5 bot1 ramp_on RAMPF VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMs6 bot2 ramp_on RAMPF VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * C1, C2: eight 0.5 pF units each, top plate on X. 4 pF keeps the fine-range gain loss to
 * the X load (about 25 fF) near 0.6%, which is 0.2 LSB at a coarse boundary.
