@@ -294,5 +294,47 @@ says so, and its row is in ``signoff/pending``.
        near 0.17 mV, mostly from the comparators' input pair.
      - None kept. Three attempts on the pair and the tail are recorded in the design failure notes;
        each missed a delay row or the other corner.
-     - Offset bench, listed in ``signoff/pending``; the model's DNL at three sigma of its own
-       seeded difference is 0.56 LSB.
+     - Offset bench: with the rampnet of case E1, whose changed devices draw new seeds, 0.096,
+       0.085 and 0.155 mV at tt, ss_cold and ff_hot (``signoff sim signoff/rajramp_column.toml
+       offset``, 2026-12-23), so the row is met and left ``signoff/pending``. The true sigma is
+       unchanged, so a later draw can miss again; the comparator of the next change is to give it
+       margin. The model's DNL at three sigma of its own seeded difference is 0.56 LSB.
+   * - E1
+     - high
+     - Forced lock at step 16 (case R3 again). In the break-before-make gap the bottom plates float,
+       and the fall of S3's and S4's gates pulls them and X1 and X2 down by 41, 37 and 46 mV (X1 at
+       tt, ss_cold and ff_hot, extracted rampnet) for about 2 ns while CMP1 is still deciding.
+       x = 507.5 to 511.75 read 511 at tt (``make top`` on 5ff29d6).
+     - The non-overlap NOR gates are cross-coupled directly, so ramp_on rises while ref_on still
+       falls, S5 and S6 are drawn like S3 and S4 so that their gate overlaps cancel those of S3 and
+       S4, and ref_on falls slowly through S3's threshold. Six other attempts are in the design
+       failure notes.
+     - ``rampnet_lock``, project rows ``lock_excursion_x1`` and ``lock_excursion_x2`` (3 mV):
+       X1 13.6, 18.5 and 9.0 mV, X2 6.4, 4.7 and 8.2 mV at tt, ss_cold and ff_hot
+       (``signoff run signoff/rampnet.toml``, 2026-12-23), unmet and in ``signoff/pending``.
+       Break-before-make 0.31 ns or more.
+   * - E2
+     - high
+     - The model has no lock transient and was compared with the transistors only at the eight DC
+       inputs, none above x = 472.6. At the top it lost code 510 alone at tt, while the transistors
+       read 511 from x = 507.5 (``make top`` on 5ff29d6, 2026-12-23).
+     - The agreement bench also converts x = 508.25, 509.25 and 510.25 on both and prints
+       ``top_diff_lsb``, held to 1 LSB by the project's row ``top_agreement``. ``make top`` sets out
+       the codes of both from x = 506 to 511.75. A model in which X dips by the slices' depth
+       for the slices' span after every lock was tried and not kept, because a dip resets a pending
+       decision altogether and the model lost every code from 506 to 510 at ff_hot.
+     - See the README for ``top_diff_lsb`` from the CI run. The transistor ``make top`` on the new
+       rampnet did not finish within signoff's run limit at any corner while the machine was loaded
+       (2026-12-23), so only the tt run below the table in the linearity note stands.
+   * - E3
+     - high
+     - The model grew by about 320 kB a conversion in Icarus, so a 65,536-conversion code-density
+       record needed about 21 GB and was stopped, and a model bench held about 8 GB in its three
+       sweeps.
+     - The ramp source, the comparator drivers and the model bench's hang check wait in plain
+       delays that are disabled, in place of forks ended by join_any and disable, whose threads
+       Icarus never frees. The codes of a whole sweep are unchanged byte for byte.
+     - Model bench figure ``model_memory_mb``, held to 500 MB by the project's row
+       ``model_memory``: 11.2 MB at ss_cold, was about 2,700 MB (``signoff sim
+       signoff/rajramp_column.toml model --corner ss_cold``, 2026-12-23); ``make histogram``,
+       65,536 conversions at 11.7 MB; pytest ``test_model_memory_is_flat``.
