@@ -171,3 +171,115 @@ within 0.56 LSB. Code 510 is the top step's own limit. A CMP1 decision at 1 to 2
 come within about two clocks, and no later lock covers a slow one, so it is half as wide as the
 others at ss_cold and empty at ff_hot. The design failure notes record the four attempts made on
 it, and the row stays open.
+
+Top of the range
+----------------
+
+At step 16 there is no later step, so LOCK is forced while CMP1 may still be deciding on 1 to
+2 mV. With the first rampnet the bottom-plate transfer at the lock pulled X1 and X2 about 35 mV
+down for about 2 ns, CMP1 lost what it had integrated and was never seen above the input, and the
+conversion read 511. The model has no lock transient and lost only code 510 at tt.
+
+``make top`` converts x = 506 to 511.75 in quarter-LSB steps on the extracted core, each input in
+its own power-gated conversion, at tt, ss_cold and ff_hot. The inputs run in three groups of eight,
+each with the convert bench's four dark and four full-scale points, because one run of 32
+conversions did not finish within signoff's 30-minute run limit. Codes are corrected with the
+group's own points, and widths are counted on the whole grid, so code 506 is seen only from
+x = 506 up. The model then converts the same inputs with parameters from its block runs at the
+corner.
+
+.. list-table:: Widths of codes 506 to 511 in LSB, transistors / model, first rampnet
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 506
+     - 0.25 / 0.25
+     - 0.25 / 0
+     - 0 / 0.25
+   * - 507
+     - 0.75 / 1.00
+     - 0.75 / 0.75
+     - 0.75 / 1.00
+   * - 508
+     - 0.50 / 1.00
+     - 0.25 / 1.00
+     - 0.25 / 1.00
+   * - 509
+     - 0 / 1.00
+     - 0.25 / 1.00
+     - 0.25 / 0.75
+   * - 510
+     - 0 / 0
+     - 0 / 0.50
+     - 0 / 0
+   * - 511
+     - 4.50 / 2.75
+     - 4.50 / 2.75
+     - 4.75 / 3.00
+
+The transistors read 511 from x = 507.5 at tt and ss_cold and from x = 507.25 at ff_hot, where the
+model reads 511 from x = 509.25, 509.25 and 509.0. Figures from ``make top`` on commit 5ff29d6,
+run on 2026-12-23 (70 minutes on an otherwise idle machine).
+
+With the rampnet of case E1 in the design review (lock excursion of X1 9 to 18.5 mV instead of 37
+to 46 mV) the agreement bench at tt (``signoff sim signoff/rajramp_column.toml agreement --corner
+tt``, 2026-12-23) still reads 511 on the transistors at x = 508.25, 509.25 and 510.25, where the
+model reads 509, 511 and 511, so ``top_diff_lsb`` is 2. The remaining dip still takes back a
+decision on 1 to 2 mV at tt. ``make top`` on the new rampnet was started at the three corners at
+once beside other runs on 2026-12-23 and did not finish within signoff's run limit at any of them;
+at tt alone on 2026-12-23 it gives widths 0.25, 0.75, 0.75, 0.25, 0 and 4.0 LSB for codes 506 to 511, against 0.25, 0.75, 0.50, 0, 0 and 4.50 before.
+
+The model needs a CMP1 that decides a 1 to 2 mV overdrive within about two clocks of the lock at
+the top step, and a lock transient that does not take the decision back. From the model sweeps of
+codes 505 to 511 with the ff_hot parameters (design failure notes, codes 509 and 510), code 510
+needs a small-overdrive charge K of at most about 55 ns mV in the step delay a + K / overdrive. The
+drawn comparator has 80 ns mV at ff_hot, 53 at tt and 39 at ss_cold, so ``dnl_min`` stays in
+``signoff/pending`` for the comparator change that follows.
+
+The code-density record
+-----------------------
+
+We check the ramp sweep with a sine-wave histogram in the manner of IEEE 1241. Each of the model
+bench's three parameter files at a corner converts 65,536 samples of a sine centred on x = 256 with
+an amplitude of 264 LSB, 8 LSB beyond both ends of the range as in the ramp sweep. The record holds
+4,093 cycles, which is prime, so the sampling is coherent and every phase is visited once. The model
+samples its input at the hold, so each sample is given as the DC input of one conversion.
+
+The transition into code k is placed at x = C - A cos(pi H/N), where H is the number of samples
+below code k and N the record length, which takes the sine's arcsine density out. The codes at the
+dark and full-scale points are read from these transitions, and the ramp's two-point correction then
+scales DNL (codes 1 to 510) and INL (transitions into codes 1 to 511). An error in the sine's
+amplitude or centre is linear in x, so the correction removes it. At mid-scale the record holds about
+79 samples a code, which resolves a width to about 0.02 LSB, against the ramp's 1/16 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, worst of three sweeps, LSB
+     - ramp, ss_cold
+     - sine, ss_cold
+     - ramp, ff_hot
+     - sine, ff_hot
+   * - largest DNL
+     - 0.565
+     - 0.550
+     - 0.565
+     - 0.544
+   * - most negative DNL (code 510)
+     - -0.499
+     - -0.556
+     - -1.000
+     - -1.000
+   * - INL
+     - -0.574 to 0.554
+     - -0.603 to 0.530
+     - -1.261 to 0.552
+     - -1.284 to 0.540
+
+From ``make histogram`` on 2026-12-23, on commit 5ff29d6 with the model whose memory is flat (the
+first rampnet). The two methods agree within 0.06 LSB on every figure. Code 510 is 0.44 LSB wide at
+ss_cold, a little narrower than the ramp's whole steps show, and empty at ff_hot in both. Each
+record peaked at 11.7 MB in vvp, against about 21 GB that the model needed before.
