@@ -149,8 +149,10 @@ module logic_tb;
   // Every code must be the one that the comparator samples give. Within the range it must also lie
   // within TOLERANCE of floor(x). The model's offsets (0.3 mV each), lock error (-1 mV) and the
   // 7.6 ns of fine delay that sampling one clock late leaves over stay under 2 LSB even where they
-  // add, and at the top a forced lock at step 16 with CMP1 still low reads full scale, which takes
-  // x = 509.75 to 511 at typical. Well outside the range the code must sit on its rail.
+  // add. At the top a forced lock at step 16 with CMP1 still low reads full scale; with the drawn
+  // comparator's parameters at typical the model reads 511 from x = 508, 3 LSB early, which these
+  // checks count as failures (listed in signoff/pending). Well outside the range the code must sit
+  // on its rail.
   task automatic expect_conversion(input logic [8:0] d, input real x);
     string path;
     int expected;

@@ -110,6 +110,14 @@ meas tran x1_trip find v(x1) at=t_trip1
 meas tran x2_trip find v(x2) at=t_trip2
 let trip1_mv = (x1_trip - vin_held) * 1000
 let trip2_mv = (x2_trip - vin_held) * 1000
-print lock_error_mv half_step_lsb settle_ns gain1 gain2 trip1_mv trip2_mv
+
+* LOCK TRANSIENT: the area of X below its locked level over the 10 ns after LOCK rises, in mV ns.
+* The model moves X to its locked level at once, so this is what a comparator still deciding at a
+* forced lock loses of its integrated overdrive.
+meas tran x1_area integ v(x1) from=221n to=231n
+meas tran x2_area integ v(x2) from=221n to=231n
+let dip1_mvns = (x1_lock * 10n - x1_area) * 1e12
+let dip2_mvns = (x2_lock * 10n - x2_area) * 1e12
+print lock_error_mv half_step_lsb settle_ns gain1 gain2 trip1_mv trip2_mv dip1_mvns dip2_mvns
 .endc
 .end

@@ -71,16 +71,18 @@ Ports
    * - RAMPF
      - analog in
      - VREF down to VREF - 37.5 mV
-     - S5 and S6 in rampnet, onto the bottom plates of C1 and C2 after the lock
+     - S5 and S6 in rampnet, onto the bottom plates of C1 and C2 after the lock. Each plate carries
+       its 1 pF capacitor to VSS, so a locked column loads RAMPF with about 2.4 pF, and at its lock
+       it draws about 20 fC as C2's plate moves from VREFH to RAMPF
    * - VREF
      - analog in
      - 0.5 V
-     - S3 (bottom plate of C1), S_p of both sampling capacitors, the reference input of both
-       comparators
+     - S3 (bottom plate of C1 and its 1 pF to VSS until the lock), S_p of both sampling
+       capacitors, the reference input of both comparators
    * - VREFH
      - analog in
      - 0.51875 V
-     - S4 (bottom plate of C2)
+     - S4 (bottom plate of C2 and its 1 pF to VSS until the lock)
    * - IBIAS
      - analog in
      - 5 uA into the pin
@@ -326,8 +328,9 @@ Layout
 ------
 
 The pictures show the drawn core as ``make plots`` renders it from the layouts of ``make layout``.
-rampnet holds C1 and C2 as one common-centroid array of MIM units, and the comparator cell is used
-for both CMP1 and CMP2.
+rampnet holds C1 and C2 as one common-centroid array of MIM units over its row of devices, with
+the S1 and S2 bootstrap capacitors and, beyond them, the bottom plates' 1 pF capacitors at the ends
+of the row. The comparator cell is used for both CMP1 and CMP2.
 
 .. image:: rampnet.png
    :alt: rampnet as drawn

@@ -307,12 +307,14 @@ says so, and its row is in ``signoff/pending``.
        x = 507.5 to 511.75 read 511 at tt (``make top`` on 5ff29d6).
      - The non-overlap NOR gates are cross-coupled directly, so ramp_on rises while ref_on still
        falls, S5 and S6 are drawn like S3 and S4 so that their gate overlaps cancel those of S3 and
-       S4, and ref_on falls slowly through S3's threshold. Six other attempts are in the design
-       failure notes.
+       S4, ref_on falls slowly through S3's threshold, and each bottom plate has 1 pF of MIM to VSS
+       that holds it while it floats. Seven other attempts are in the design failure notes.
      - ``rampnet_lock``, project rows ``lock_excursion_x1`` and ``lock_excursion_x2`` (3 mV):
-       X1 13.6, 18.5 and 9.0 mV, X2 6.4, 4.7 and 8.2 mV at tt, ss_cold and ff_hot
-       (``signoff run signoff/rampnet.toml``, 2026-12-23), unmet and in ``signoff/pending``.
-       Break-before-make 0.31 ns or more.
+       X1 4.3, 3.4 and 5.3 mV, X2 3.5, 3.1 and 4.0 mV at tt, ss_cold and ff_hot (``signoff sim
+       signoff/rajramp_column.toml rampnet_lock``, extracted rampnet, 2026-12-23), unmet and in
+       ``signoff/pending``; X1's dip area at the lock, which is what a pending decision loses, fell
+       from 16, 34 and 6 to 1.8, 3.7 and 0.4 mV ns. Break-before-make 0.31 ns or more. ``make
+       top``: see the linearity note.
    * - E2
      - high
      - The model has no lock transient and was compared with the transistors only at the eight DC
@@ -320,12 +322,14 @@ says so, and its row is in ``signoff/pending``.
        read 511 from x = 507.5 (``make top`` on 5ff29d6, 2026-12-23).
      - The agreement bench also converts x = 508.25, 509.25 and 510.25 on both and prints
        ``top_diff_lsb``, held to 1 LSB by the project's row ``top_agreement``. ``make top`` sets out
-       the codes of both from x = 506 to 511.75. A model in which X dips by the slices' depth
-       for the slices' span after every lock was tried and not kept, because a dip resets a pending
-       decision altogether and the model lost every code from 506 to 510 at ff_hot.
-     - See the README for ``top_diff_lsb`` from the CI run. The transistor ``make top`` on the new
-       rampnet did not finish within signoff's run limit at any corner while the machine was loaded
-       (2026-12-23), so only the tt run below the table in the linearity note stands.
+       the codes of both from x = 506 to 511.75. The model's comparator now integrates its
+       overdrive, which the fine ramp takes down while a rise is pending, and the lock takes back
+       the area of X's dip, a new figure of the model slice bench at each corner. Two other mends
+       are in the design failure notes.
+     - ``make top`` with the present rampnet (2026-12-23): the two differ by 1 LSB at most at the
+       three top inputs at every corner, and by up to 3 LSB over the grid at ff_hot, where the
+       transistors read 511 from x = 507.75 and the model from 508.25. ``top_diff_lsb`` from the CI
+       run is in the README. pytest ``tests/test_model_lock.py``.
    * - E3
      - high
      - The model grew by about 320 kB a conversion in Icarus, so a 65,536-conversion code-density

@@ -347,11 +347,27 @@ On the extracted rampnet (``signoff run signoff/rampnet.toml``, 2026-12-23) X1's
 18.5 and 9.0 mV and X2's 6.4, 4.7 and 8.2 mV at tt, ss_cold and ff_hot. The smallest
 break-before-make gap is 0.31 ns, at ff_hot.
 
-What remains has two parts. At ss_cold ramp_on starts to rise only when ref_on is below about 0.66 V,
-the NOR's PMOS threshold, so about 12 mV of the plate dip is left. At every corner X moves by 4 to
-9 mV while S1 and S2 open, as the fall of their bootstrapped gates and the rise of the dummies' lk
-kick the 200 ohm staircase source through S1 before it is off. The rows ``lock_excursion_x1`` and
-``lock_excursion_x2`` (3 mV) stay in ``signoff/pending`` with these figures.
+What remained had two parts. At ss_cold ramp_on starts to rise only when ref_on is below about
+0.66 V, the NOR's PMOS threshold, so about 12 mV of the plate dip was left. And X rose by 4 to 8 mV
+above its band at every corner. The model's comparator showed that what a decision loses is the
+dip's area, up to 34 mV ns of X1 at ss_cold, rather than its depth. Two more attempts followed, in
+the same harness on the extracted rampnet of the design above:
+
+- MIM capacitors from each bottom plate to VSS, which hold the plates while they float: 0.5 pF left
+  X1's excursion at 4.8, 4.9 and 6.2 mV and its area at 5.1, 8.7 and 2.3 mV ns (tt, ss_cold,
+  ff_hot); 1 pF left 4.3, 3.4 and 5.3 mV and 1.8, 3.7 and 0.4 mV ns. The dip is then about 3 mV at
+  every corner, and the rest is a rise of the plate as S5's channel forms and draws its charge
+  partly from the plate.
+- On top of 1 pF, a slower rise of ramp_on (its lkdb PMOS at L = 1), so that RAMPF supplies more of
+  S5's channel: X1's excursion fell to 3.5, 3.4 and 3.7 mV, but the plates float longer and the
+  area grew to 6.7, 12.6 and 4.6 mV ns, which costs a pending decision more than the peak saves.
+
+The design keeps the 1 pF capacitors (XCp1, XCp2, drawn beyond the bootstrap capacitors). On the
+extracted rampnet (``signoff sim signoff/rajramp_column.toml rampnet_lock``, 2026-12-23) X1's
+excursion is 4.3, 3.4 and 5.3 mV and X2's 3.5, 3.1 and 4.0 mV at tt, ss_cold and ff_hot, the lock
+shift -0.37, -0.43 and -0.35 mV and the break-before-make gap 0.31 ns or more. The rows
+``lock_excursion_x1`` and ``lock_excursion_x2`` (3 mV) stay in ``signoff/pending`` with these
+figures; what is left is the forming channel of S5 and S6 against the 1 pF.
 
 Model memory growing with every conversion
 ------------------------------------------
@@ -365,3 +381,42 @@ drivers and the bench's hang check did so more rarely. Each wait is now a plain 
 block that the hold, a new comparator schedule or the next conversion disables, and a disabled delay
 frees its thread. vvp now peaks at 11 MB for a sweep and 11.7 MB for 65,536 conversions, and the
 codes of a sweep are identical byte for byte.
+
+Convert bench past signoff's 30-minute limit
+--------------------------------------------
+
+In the clean-clone CI run on 6ffb05d the convert bench at tt gave no value: ngspice had not finished
+its 16 conversions when signoff's 30 minutes ran out. The same deck alone on an idle machine took
+22 min 21 s (``make convert``, 2026-12-23), against about 14 minutes when the README's earlier CI
+run timed the whole sign-off at 18 min 28 s, so under CI's load of eight ngspice processes it sat at
+the limit. The column decks ran with a step bound of 0.1 ns. Two conversions of the convert deck at
+tt with bounds of 0.1 and 0.5 ns gave the same codes; the comparators' falls in the fine phase moved
+by 0.13 ns at most (0.013 LSB of the fine ramp) and X1's locked level by 10 uV, with 26,808 against
+11,407 time points. The convert, function and wake decks now run with a 0.5 ns bound, which takes
+about 1.7 times less time.
+
+Model too kind at the top of the range
+--------------------------------------
+
+After the lock change the transistors at tt read 511 from x = 508.0, while the model read 509 at
+x = 508.25 and 508.5 and 511 only from 508.75 (``make top`` at tt), so the agreement bench's
+top_diff_lsb was 2. The model had no lock transient, and a comparator's rise, once scheduled at the
+staircase step, kept its time to the end, even while the fine ramp took X's overdrive down. Three
+changes were tried, each in ``signoff sim crossings/top.toml top_model`` at tt against the
+transistor codes of ``make top``:
+
+- X dipping by the slices' depth for the slices' span after every lock, which cancelled a pending
+  rise: every code from 506 to 510 was lost at ff_hot, where the transistors keep most of them.
+- The dip's area (from the model slice, X below its locked level over the 10 ns after LOCK) added to
+  a pending rise as area / overdrive, with the rise otherwise kept: x = 508.25 still read 509.
+- The rise as an integrator: the output rises once the overdrive integrated from step_delay_ns after
+  the crossing reaches step_charge, both from the comparator step bench as before, so a steady
+  overdrive gives the same delay as the old model. Unlocked, the overdrive is the level that X
+  settles to; locked, it is X's own, which the fine ramp takes down; the lock takes the dip's area
+  back. With the rampnet of that time this model read 511 from x = 507.75 at tt, a quarter LSB
+  before the transistors; with the present rampnet it reads 511 from 508.0, 508.0 and 508.25 at tt,
+  ss_cold and ff_hot, against the transistors' 508.25, 508.5 and 507.75 (``make top``).
+
+The third is kept. Its lock parameters, dip1 and dip2 at the three slice levels, are new figures of
+the model slice bench (``dip1_mvns``, ``dip2_mvns``), which the model bench and the agreement bench
+take at each corner as they take the lock error.

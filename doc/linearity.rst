@@ -188,7 +188,7 @@ group's own points, and widths are counted on the whole grid, so code 506 is see
 x = 506 up. The model then converts the same inputs with parameters from its block runs at the
 corner.
 
-.. list-table:: Widths of codes 506 to 511 in LSB, transistors / model, first rampnet
+.. list-table:: Widths of codes 506 to 511 in LSB, transistors / model, first rampnet and first model
    :header-rows: 1
 
    * - Code
@@ -224,20 +224,76 @@ The transistors read 511 from x = 507.5 at tt and ss_cold and from x = 507.25 at
 model reads 511 from x = 509.25, 509.25 and 509.0. Figures from ``make top`` on commit 5ff29d6,
 run on 2026-12-23 (70 minutes on an otherwise idle machine).
 
-With the rampnet of case E1 in the design review (lock excursion of X1 9 to 18.5 mV instead of 37
-to 46 mV) the agreement bench at tt (``signoff sim signoff/rajramp_column.toml agreement --corner
-tt``, 2026-12-23) still reads 511 on the transistors at x = 508.25, 509.25 and 510.25, where the
-model reads 509, 511 and 511, so ``top_diff_lsb`` is 2. The remaining dip still takes back a
-decision on 1 to 2 mV at tt. ``make top`` on the new rampnet was started at the three corners at
-once beside other runs on 2026-12-23 and did not finish within signoff's run limit at any of them;
-at tt alone on 2026-12-23 it gives widths 0.25, 0.75, 0.75, 0.25, 0 and 4.0 LSB for codes 506 to 511, against 0.25, 0.75, 0.50, 0, 0 and 4.50 before.
+The lock was then changed in two steps (case E1 in the design review): the cross-coupled
+non-overlap gates with S5 and S6 drawn like S3 and S4, and then 1 pF of MIM on each bottom plate.
+``make top`` after each step gives these widths on the transistors:
 
-The model needs a CMP1 that decides a 1 to 2 mV overdrive within about two clocks of the lock at
-the top step, and a lock transient that does not take the decision back. From the model sweeps of
-codes 505 to 511 with the ff_hot parameters (design failure notes, codes 509 and 510), code 510
-needs a small-overdrive charge K of at most about 55 ns mV in the step delay a + K / overdrive. The
-drawn comparator has 80 ns mV at ff_hot, 53 at tt and 39 at ss_cold, so ``dnl_min`` stays in
-``signoff/pending`` for the comparator change that follows.
+.. list-table:: Widths of codes 506 to 511 in LSB on the transistors, cross-coupled gates alone
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 506 to 511
+     - 0.25, 0.75, 0.75, 0.25, 0, 4.00
+     - 0.25, 0.75, 0.50, 0.25, 0, 4.25
+     - 0.25, 0.75, 0.50, 0.25, 0, 4.25
+
+From ``signoff sim crossings/top.toml top`` at one corner at a time on 2026-12-23; the tt run used
+the column decks' earlier 0.1 ns step bound, the other two the present 0.5 ns (design failure notes,
+convert bench past signoff's 30-minute limit).
+
+.. list-table:: Widths of codes 506 to 511 in LSB, transistors / model, present rampnet
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 506
+     - 0.25 / 0.25
+     - 0.25 / 0
+     - 0.25 / 0.50
+   * - 507
+     - 1.00 / 0.75
+     - 0.75 / 0.75
+     - 0.75 / 1.00
+   * - 508
+     - 0.50 / 1.00
+     - 0.75 / 1.00
+     - 0.50 / 0.75
+   * - 509
+     - 0.50 / 0
+     - 0.50 / 0.25
+     - 0.25 / 0
+   * - 510
+     - 0 / 0
+     - 0.25 / 0
+     - 0 / 0
+   * - 511
+     - 3.75 / 4.00
+     - 3.50 / 4.00
+     - 4.25 / 3.75
+
+The transistors read 511 from x = 508.25 at tt, 508.5 at ss_cold and 507.75 at ff_hot, against
+507.5, 507.5 and 507.25 with the first rampnet; the model, with the comparator and lock transient
+of the design failure note "Model too kind at the top of the range", reads 511 from 508.0, 508.0 and
+508.25. At the three inputs of the agreement bench's top row (x = 508.25, 509.25 and 510.25) the two
+differ by 1 LSB at most at every corner; over the whole grid by up to 2 LSB at tt and ss_cold and
+3 LSB at ff_hot, where the transistors lose x = 507.75 and 508.0 to 511 and the model does not.
+Figures from ``make top`` on the working tree of 2026-12-23 after commit 76446a8, with rampnet as
+committed next (43 min 38 s of wall time on an otherwise idle machine).
+
+At ss_cold, where X1's dip took most (34 mV ns), the bottom-plate capacitors brought code 510 back
+to 0.25 LSB; at tt and ff_hot the comparator's speed is what is left. The model, with each corner's
+parameters and only step_charge K changed (the small-overdrive term of the step delay
+step_delay_ns + K / overdrive), gives code 510 a width of 0.2 LSB, which ``dnl_min`` (-0.8 LSB)
+needs, at K of about 15 ns mV at tt, 12 at ss_cold and 30 at ff_hot, and 0.5 LSB, which the stretch
+needs, at about 9, 6 and 20 ns mV, each with the step delay's dead time of 7.5, 8.3 and 7.4 ns that
+the comparator has now. The drawn comparator has 53, 39 and 80 ns mV. ``dnl_min`` therefore stays in ``signoff/pending`` for the comparator change that
+follows. Those sweeps convert x = 504 to 512 in steps of 1/16 LSB in the model with the
+parameters of ``make top``'s model runs.
 
 The code-density record
 -----------------------

@@ -31,6 +31,7 @@ SIZE = {
 }
 UNIT_CAP = 15.65              # XC11 to XC28
 BOOT_CAP = 8.7                # XCb1, XCb2
+PLATE_CAP = 22.1              # XCp1, XCp2
 
 # RAMPNET ROW: kind, size, nets along the diffusion (drain or source, gate, ...), well
 # "-" is an uncontacted node between two gates in series.
@@ -639,6 +640,15 @@ def rampnet(layout):
         via(canvas, island, track_y[top_net], "met3", "met4")
         landings.append((island, top_net, "via2"))
         landings.append((plate[near], bottom_net, "via2"))
+
+        # the bottom plate's capacitor beyond it, its bottom plate on bot and its top on VSS
+        island = x0 - PLATE_SIDE - 1.0 if sign < 0 else x0 + BOOT_CAP + PLATE_SIDE + 1.0
+        x0 = island + sign * 1.6 - near * PLATE_CAP
+        plate, strap = mim(canvas, x0, y0, PLATE_CAP, near)
+        wire(canvas, "met4", strap, track_y["VSS"], island, track_y["VSS"], 0.5)
+        via(canvas, island, track_y["VSS"], "met3", "met4")
+        landings.append((island, "VSS", "via2"))
+        landings.append((plate[near], "bot" + ("1" if sign < 0 else "2"), "via2"))
 
     ends = channel(canvas, pins, landings, TRACKS)
 

@@ -117,7 +117,8 @@ def simulate(deck, folder, expect, **options):
 
 
 # BLOCK RUNS
-SLICE = ["lock_error_mv", "half_step_lsb", "settle_ns", "gain1", "gain2", "trip1_mv", "trip2_mv"]
+SLICE = ["lock_error_mv", "half_step_lsb", "settle_ns", "gain1", "gain2", "trip1_mv", "trip2_mv",
+         "dip1_mvns", "dip2_mvns"]
 STEP = ["delay_15mv_ns", "delay_2mv_ns", "fine_delay_ns", "offset_mv"]
 
 
@@ -153,6 +154,9 @@ def parameters(runs):
         "step_delay_ns": step["delay_15mv_ns"] - charge / 15.0,
         "step_charge": charge,
     }
+    for name in LEVELS:
+        for k in (1, 2):
+            values[f"dip{k}_{name}_mvns"] = runs[f"slice_{name}"][f"dip{k}_mvns"]
     # The slices' trips hold the fine delay at the fine slope; the static part is the offset.
     for k in (1, 2):
         trip = statistics.fmean(run[f"trip{k}_mv"] for run in slices)

@@ -15,22 +15,28 @@ module column_model (
   // PARAMETERS
   // Levels are referred to X. Each value comes from a block run at the corner (benches/model_slice.sp
   // locked at 0.2375, 0.5 and 0.8 V, or benches/cmp_step.sp), as model/characterise.py takes it; the
-  // defaults are those runs at tt on the extracted core (agreement bench, 2026-12-23).
+  // defaults are those runs at tt on the extracted core (make top, 2026-12-23).
   real lsb_mv          = 600.0 / 512.0;
   real vref            = 0.5;      // V, fine ramp level at lock
-  real settle_ns       = 2.31;     // slice: X1 after a staircase step, time constant
-  real lock_low_mv     = -0.68;    // slice at 0.2375 V: X1 after lock against the staircase level
-  real lock_mid_mv     = -0.94;    // slice at 0.5 V
-  real lock_top_mv     = -1.28;    // slice at 0.8 V
+  real settle_ns       = 2.08;     // slice: X1 after a staircase step, time constant
+  real lock_low_mv     = -0.66;    // slice at 0.2375 V: X1 after lock against the staircase level
+  real lock_mid_mv     = -0.97;    // slice at 0.5 V
+  real lock_top_mv     = -1.34;    // slice at 0.8 V
   real gain1           = 0.9908;   // slice: fine-range gain of X1
   real gain2           = 0.9904;   // slice: of X2
-  real half_step_lsb   = 15.92;    // slice: X2 below X1 after lock
+  real half_step_lsb   = 15.93;    // slice: X2 below X1 after lock
   real offset1_mv      = 0.77;     // slice trip less the fine delay at the fine slope
   real offset2_mv      = 0.76;     // (the sampling side's charge included)
   real fine_delay1_ns  = 17.64;    // cmp_step: output after the crossing on the fine ramp
   real fine_delay2_ns  = 17.64;
   real step_delay_ns   = 7.49;     // cmp_step, 15 and 2 mV steps: step_delay_ns + step_charge / overdrive
   real step_charge     = 53.3;     // ns mV
+  real dip1_low_mvns   = 0.67;     // slice at 0.2375 V: area of X1 below its locked level after LOCK
+  real dip1_mid_mvns   = 1.18;     // slice at 0.5 V
+  real dip1_top_mvns   = 1.62;     // slice at 0.8 V
+  real dip2_low_mvns   = -109.5;   // the same for X2
+  real dip2_mid_mvns   = -108.9;
+  real dip2_top_mvns   = -108.4;
   real tick_ns         = 2.0;      // own step while X settles
 
   // PARAMETER FILE
@@ -85,6 +91,18 @@ module column_model (
       step_delay_ns = value;
     else if (name == "step_charge")
       step_charge = value;
+    else if (name == "dip1_low_mvns")
+      dip1_low_mvns = value;
+    else if (name == "dip1_mid_mvns")
+      dip1_mid_mvns = value;
+    else if (name == "dip1_top_mvns")
+      dip1_top_mvns = value;
+    else if (name == "dip2_low_mvns")
+      dip2_low_mvns = value;
+    else if (name == "dip2_mid_mvns")
+      dip2_mid_mvns = value;
+    else if (name == "dip2_top_mvns")
+      dip2_top_mvns = value;
     else if (name == "tick_ns")
       tick_ns = value;
     else begin
@@ -95,10 +113,24 @@ module column_model (
 
   // LOCK ERROR
   // Straight lines between the three levels that the block runs lock on.
-  function automatic real lock_error_mv(input real level);
+  function automatic real between(input real level, input real low, input real mid, input real top);
     if (level < 0.5)
-      return lock_low_mv + (lock_mid_mv - lock_low_mv) * (level - 0.2375) / (0.5 - 0.2375);
-    return lock_mid_mv + (lock_top_mv - lock_mid_mv) * (level - 0.5) / (0.8 - 0.5);
+      return low + (mid - low) * (level - 0.2375) / (0.5 - 0.2375);
+    return mid + (top - mid) * (level - 0.5) / (0.8 - 0.5);
+  endfunction
+
+  function automatic real lock_error_mv(input real level);
+    return between(level, lock_low_mv, lock_mid_mv, lock_top_mv);
+  endfunction
+
+  // LOCK TRANSIENT
+  // The model moves X to its locked level at once, while on the transistors X dips as the bottom
+  // plates change over. A comparator still deciding a rise at the lock (CMP1 at a forced lock of
+  // step 16) loses the dip's area from the overdrive that it has integrated, and needs
+  // area / overdrive longer to decide. The area is taken between the same three levels.
+  function automatic real dip_mvns(input int k, input real level);
+    return k == 1 ? between(level, dip1_low_mvns, dip1_mid_mvns, dip1_top_mvns)
+                  : between(level, dip2_low_mvns, dip2_mid_mvns, dip2_top_mvns);
   endfunction
 
   // X1 AND X2
@@ -128,10 +160,14 @@ module column_model (
   real  due[1:2];
   real  crossed[1:2];      // when the input last crossed the trip level
   real  margin[1:2];       // X above the trip level, mV
+  real  charge[1:2];       // overdrive integrated by a pending rise, mV ns
+  real  charged_to[1:2];   // up to this time
+  real  rate[1:2];         // the overdrive that it integrates, mV
 
   initial begin
     out = '{1'b0, 1'b0};
     margin = '{0.0, 0.0};
+    charge = '{0.0, 0.0};
     c1 = 1'b0;
     c2 = 1'b0;
   end
@@ -192,25 +228,51 @@ module column_model (
 
   // One comparator after its input moved from previous to present (mV above the trip level) over the
   // span ending at this instant. target is the level X settles to, for the step delay.
+  // A fall comes the fine delay after the crossing on the fine ramp, otherwise the step delay at the
+  // overdrive that X settles to. A rise integrates its overdrive: the output rises once the
+  // overdrive integrated from step_delay_ns after the crossing reaches step_charge, which is the
+  // step delay at a steady overdrive. Unlocked, the overdrive is the level that X settles to;
+  // locked, it is X's own, which the fine ramp takes down while a rise is still pending. At the
+  // lock itself (locking) the dip of X takes its area back from the integrated overdrive.
   task automatic decide(input int k, input real previous, input real present, input real span,
-                        input real target, input bit on_ramp);
-    real at, delay;
+                        input real target, input bit on_ramp, input bit locking);
+    real at, delay, now;
     logic value;
+    now = $realtime;
     value = present > 0.0;
     if ((previous > 0.0) != value)
-      crossed[k] = $realtime - (span > 0.0 ? span * present / (present - previous) : 0.0);
+      crossed[k] = now - (span > 0.0 ? span * present / (present - previous) : 0.0);
     if (value == out[k]) begin
       if (busy(k))
         reschedule(k, 1'b0, 0.0, value);  // back before the output moved
       return;
     end
-    delay = on_ramp && !value ? (k == 1 ? fine_delay1_ns : fine_delay2_ns)
-                              : step_delay(value ? target : -target);
-    at = crossed[k] + delay;
-    if (at < $realtime)
-      at = $realtime;
-    if (!busy(k) || at < due[k])
-      reschedule(k, 1'b1, at, value);
+
+    if (!value) begin
+      delay = on_ramp ? (k == 1 ? fine_delay1_ns : fine_delay2_ns) : step_delay(-target);
+      at = crossed[k] + delay;
+      if (at < now)
+        at = now;
+      if (!busy(k) || at < due[k])
+        reschedule(k, 1'b1, at, value);
+      return;
+    end
+
+    if (busy(k) && next[k] === 1'b1) begin
+      if (now > charged_to[k]) begin
+        charge[k] += rate[k] * (now - charged_to[k]);
+        charged_to[k] = now;
+      end
+    end else begin
+      charge[k] = 0.0;
+      charged_to[k] = crossed[k] + step_delay_ns;
+    end
+    rate[k] = target < 0.05 ? 0.05 : target;
+    if (locking)
+      charge[k] -= dip_mvns(k, rampc);
+    at = (charged_to[k] > now ? charged_to[k] : now)
+         + (charge[k] < step_charge ? (step_charge - charge[k]) / rate[k] : 0.0);
+    reschedule(k, 1'b1, at, 1'b1);
   endtask
 
   // EVALUATION
@@ -245,9 +307,9 @@ module column_model (
       margin = '{present1, present2};
       target = 1.0e3 * (lock ? 0.0 : rampc - held);
       decide(1, previous1, present1, locking ? 0.0 : span,
-             lock ? present1 : target - offset1_mv, lock && !locking);
+             lock ? present1 : target - offset1_mv, lock && !locking, locking);
       decide(2, previous2, present2, locking ? 0.0 : span,
-             lock ? present2 : target - offset2_mv, lock && !locking);
+             lock ? present2 : target - offset2_mv, lock && !locking, locking);
     end
 
     last_c = rampc;

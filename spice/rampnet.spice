@@ -81,6 +81,15 @@ XMs4 bot2 ref_on VREFH VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd
 XMs5 bot1 ramp_on RAMPF VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMs6 bot2 ramp_on RAMPF VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* BOTTOM-PLATE CAPACITORS, 1 pF from bot1 and bot2 to VSS, the bottom plate (met3) on bot
+* Between S3's turn-off and S5's turn-on the plates float with X on them. With only their own
+* 0.2 pF to hold them, S3's and S4's channel charge took X1 down by up to 18.5 mV for about 2 ns,
+* up to 34 mV ns (ss_cold) of the overdrive that CMP1 was still integrating at a forced lock.
+* With 1 pF the dip is about 3 mV and its area 3.7 mV ns at most; what is left of the excursion is
+* S5's channel forming, up to 5.3 mV at ff_hot. 0.5 pF left 4.9 mV and 8.7 mV ns.
+XCp1 VSS bot1 sky130_fd_pr__cap_mim_m3_1 W=22.1 L=22.1
+XCp2 VSS bot2 sky130_fd_pr__cap_mim_m3_1 W=22.1 L=22.1
+
 * C1, C2: eight 0.5 pF units each, top plate on X. 4 pF keeps the fine-range gain loss to
 * the X load (about 25 fF) near 0.6%, which is 0.2 LSB at a coarse boundary.
 XC11 X1 bot1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65

@@ -160,6 +160,8 @@ every configuration in signoff/, the drawn cells first. Other targets:
 | `make plots` | writes the layout pictures with layout/plot.py, and the conversion and transfer plots with doc/plots.py from a waveform run and the model bench of the last `signoff run` |
 | `make crossings` | the shortest bench of each block at the six corner crossings, outside CI |
 | `make mismatch` | the convert bench at tt with five fixed mismatch seeds, outside CI |
+| `make top` | x = 506 to 511.75 in quarter-LSB steps on the extracted core and in the model, at tt, ss_cold and ff_hot, outside CI (about 45 minutes) |
+| `make histogram` | a sine-wave code-density record of 65,536 conversions in the model at ss_cold and ff_hot, beside the model bench's ramp, outside CI |
 
 `JOBS=4` lets the last two run four ngspice processes at a time.
 
