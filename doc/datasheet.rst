@@ -308,9 +308,11 @@ Special cases
 
 - An input above 0.8 V gives 511. The lock is forced at step 16, and CMP1 is never seen above VIN.
 - Just below 0.8 V, CMP1 must decide at 1 to 2 mV within about two clocks of the last staircase
-  step, and no later lock covers a slow decision. Code 510 is half as wide as the others at ss_cold
-  and empty at ff_hot, where a column run of eight inputs from x = 508.5 to 510.5 read 511 for all of
-  them (outside CI, 2026-12-23).
+  step, and no later lock covers a slow decision, while the fine ramp takes the overdrive down. On
+  the transistors (``make top``, 2026-12-23) inputs read 511 from x = 508.25 at tt, 508.5 at ss_cold
+  and 507.75 at ff_hot: code 510 is 0.25 LSB wide at ss_cold and empty at tt and ff_hot, and code
+  509 is 0.25 to 0.5 LSB wide. The linearity note sets out the codes and the comparator speed that
+  the model shows the top codes need.
 - An input below 0.2 V gives 0, because neither comparator falls.
 - PD or RST_N during a conversion aborts it at once and returns column_ctrl to the sampling state.
   VALID, which fell at the hold, stays low. PD leaves CODE as it was, and RST_N clears it. The next
