@@ -211,9 +211,10 @@ Results
 -------
 
 The figures come from ``signoff run signoff/rajramp_column.toml`` in the clean-clone CI run of
-2026-12-23 on commit cfa3110, and the bench that made each is named in parentheses. Two rows are
-unmet and listed in ``signoff/pending``: the most negative DNL at ff_hot and the project's offset
-budget at ss_cold and ff_hot. In every column bench column_ctrl
+2026-12-23 on commit 0771192, and the bench that made each is named in parentheses. Five rows are
+unmet and listed in ``signoff/pending``: the most negative DNL and the INL at ss_cold and ff_hot and
+the logic bench's range check, all three at the top of the range, and the project's lock excursion
+of X1 and X2. In every column bench column_ctrl
 runs as its RTL in ngspice's d_cosim with Icarus, behind the kit buffers. Extracted core means
 rampnet and both comparators extracted from their layouts (capacitance only), with sh, bias and the
 wires between blocks as schematics with estimated loads. signoff's own table marks every row of this
@@ -229,36 +230,41 @@ three sigma, zero and plus three sigma, sigma from 20 seeded block runs at that 
 from the widths of codes 1 to 510 and INL from the transitions into codes 1 to 511, both on the
 scale of the same two-point correction that the code error uses, and each figure is the worst of
 the three sweeps. The specification judges DNL and INL at ss_cold and ff_hot; the tt column is
-printed for the stretch rows. The most negative DNL is code 510 at the top of the range (see
-Special cases), and it misses its limit at ff_hot.
+printed for the stretch rows. The most negative DNL is code 510 (and 509 at ff_hot), and the INL
+minimum the transition into 511, at the top of the range (see Special cases).
 
 .. csv-table::
    :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot", "Netlist"
    :widths: 34, 18, 9, 9, 9, 21
 
    "Raw code error of five back-to-back conversions, LSB (function)", "at most 8", "1", "1", "1", "extracted core"
-   "Code error at the 8 DC inputs after two-point correction, LSB (convert)", "at most 1.5", "0.43", "0.59", "0.43", "extracted core"
+   "Code error at the 8 DC inputs after two-point correction, LSB (convert)", "at most 1.5", "0.43", "0.59", "0.58", "extracted core"
    "Code valid after the hold, clocks (convert)", "at most 68", "66.0", "66.0", "66.0", "extracted core"
-   "Code shift of a hold 100 ns after PD release, LSB (wake)", "at most 1", "0", "1", "0", "extracted core"
-   "Analog power-down current, bias input excluded, uA (supply)", "at most 2", "", "", "0.93", "extracted core"
-   "Analog active power, uW (supply)", "at most 200", "86.1", "", "", "extracted core"
-   "CMP1-CMP2 offset difference, sigma of 20 seeds, mV (offset)", "at most 0.6 at tt, at most 0.18 at every corner (project)", "0.100", "0.184 (unmet)", "0.189 (unmet)", "extracted core"
+   "Code shift of a hold 100 ns after PD release, LSB (wake)", "at most 1", "1", "1", "0", "extracted core"
+   "Analog power-down current, bias input excluded, uA (supply)", "at most 2", "", "", "0.90", "extracted core"
+   "Analog active power, uW (supply)", "at most 200", "86.0", "", "", "extracted core"
+   "CMP1-CMP2 offset difference, sigma of 20 seeds, mV (offset)", "at most 0.6 at tt, at most 0.18 at every corner (project)", "0.083", "0.139", "0.159", "extracted core"
    "Auto-zero loop phase margin, deg (stability)", "at least 60", "92.7", "73.8", "98.1", "extracted cmp"
    "Bias within 2% after PD release, ns (bias_wake)", "at most 60", "45.9", "56.4", "48.1", "bias schematic, extracted cmp"
    "Comparator input-referred noise, .noise estimate, uV (noise)", "at most 400 (stretch)", "230", "198", "270", "extracted cmp"
    "S1 off before a staircase edge, ns (function)", "at least 3 (project)", "4.83", "4.77", "4.86", "extracted core"
-   "Shift of X1 when S1 opens, mV (rampnet_lock)", "at least -0.59 (project)", "0.074", "0.186", "0.079", "extracted rampnet"
-   "Break-before-make gap in rampnet, ns (rampnet_lock)", "at least 0.2 (project)", "0.94", "1.25", "0.76", "extracted rampnet"
+   "Shift of X1 when S1 opens, mV (rampnet_lock)", "at least -0.59 (project)", "-0.37", "-0.43", "-0.35", "extracted rampnet"
+   "Excursion of X1 at the lock, mV (rampnet_lock)", "at most 3 (project)", "4.3 (unmet)", "3.4 (unmet)", "5.3 (unmet)", "extracted rampnet"
+   "Excursion of X2 at the lock, mV (rampnet_lock)", "at most 3 (project)", "3.5 (unmet)", "3.1 (unmet)", "4.0 (unmet)", "extracted rampnet"
+   "Break-before-make gap in rampnet, ns (rampnet_lock)", "at least 0.2 (project)", "0.44", "0.67", "0.31", "extracted rampnet"
    "Input plate error 30 clocks after a full-scale return, LSB (sh_track)", "at most 0.1 (project)", "0.059", "0.083", "0.047", "extracted core"
    "Comparator delay after a 15 mV step, ns (cmp_step)", "at most 13 (project)", "11.0", "10.9", "12.7", "extracted cmp"
    "Comparator delay on the fine ramp, ns (cmp_step)", "5 to 20 (project)", "17.6", "17.6", "12.2", "extracted cmp"
-   "Systematic DNL step below a coarse boundary, LSB (fine_gain)", "at most 0.33 (project)", "0.21", "0.20", "0.23", "extracted core"
-   "Largest DNL, worst of three offset cases, LSB (model)", "at most 0.8 (0.5 stretch)", "0.38", "0.56", "0.56", "model, extracted core"
-   "Most negative DNL, LSB (model)", "at least -0.8 (-0.5 stretch)", "-1.00", "-0.50", "-1.00 (unmet)", "model, extracted core"
-   "INL, LSB (model)", "within 1.5 either way", "-1.21 to 0.28", "-0.57 to 0.55", "-1.26 to 0.55", "model, extracted core"
-   "Corrected edges of codes 1 and 511 from x = 1 and 511, LSB (model)", "at most 1.5 (project)", "", "1.27", "0.77", "model, extracted core"
-   "Model codes against transistor codes at the 8 DC inputs, LSB (agreement)", "at most 1", "1", "1", "0", "model and extracted core"
-   "Failed checks of the logic bench around the model (logic)", "0", "0", "", "", "model, RTL in Icarus"
+   "Systematic DNL step below a coarse boundary, LSB (fine_gain)", "at most 0.33 (project)", "0.22", "0.21", "0.24", "extracted core"
+   "Largest DNL, worst of three offset cases, LSB (model)", "at most 0.8 (0.5 stretch)", "0.38", "0.50", "0.56", "model, extracted core"
+   "Most negative DNL, LSB (model)", "at least -0.8 (-0.5 stretch)", "-1.00", "-1.00 (unmet)", "-1.00 (unmet)", "model, extracted core"
+   "Most negative INL, LSB (model)", "at least -1.5", "", "-1.89 (unmet)", "-2.26 (unmet)", "model, extracted core"
+   "Largest INL, LSB (model)", "at most 1.5", "", "0.38", "0.52", "model, extracted core"
+   "Corrected edges of codes 1 and 511 from x = 1 and 511, LSB (model)", "at most 1.5 (project)", "", "1.27", "0.52", "model, extracted core"
+   "Peak memory of the model's largest sweep, MB (model)", "at most 500 (project)", "", "11.3", "11.3", "model"
+   "Model codes against transistor codes at the 8 DC inputs, LSB (agreement)", "at most 1", "1", "1", "1", "model and extracted core"
+   "Model codes against transistor codes at x = 508.25, 509.25 and 510.25, LSB (agreement)", "at most 1 (project)", "0", "1", "0", "model and extracted core"
+   "Failed checks of the logic bench around the model (logic)", "0", "14 (unmet)", "", "", "model, RTL in Icarus"
    "Outputs unknown after reset in Icarus (logic)", "0", "0", "", "", "RTL"
    "Routing and DRC violations of column_ctrl (flow)", "0", "0", "", "", "routed column_ctrl"
    "Worst setup slack at the slow and fast corners with 5% derate, ns (flow)", "at least 0", "0.464", "", "", "routed column_ctrl"

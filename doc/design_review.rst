@@ -122,8 +122,8 @@ says so, and its row is in ``signoff/pending``.
      - The model bench runs its DNL and INL at minus three sigma, zero and plus three sigma of the
        CMP1-CMP2 difference, with sigma from 20 seeded slice runs at its own corner (both
        comparators with their sampling side, at the fine-ramp slope), and reports the worst.
-     - Model bench: sigma 0.145 mV at ss_cold and 0.129 mV at ff_hot; largest DNL 0.56 LSB at
-       both corners, at minus three sigma (``signoff sim`` runs of 2026-12-23).
+     - Model bench: sigma 0.123 mV at ss_cold and 0.124 mV at ff_hot; largest DNL 0.50 and 0.56
+       LSB (CI run named in the README).
    * - 3
      - medium
      - Bias filter capacitors leak during a long PD, and the wake benches never start
@@ -276,7 +276,7 @@ says so, and its row is in ``signoff/pending``.
        of the input range gave 511 (case 1 by another cause). Each staircase step pushed the bottom
        plates up, and S3, S4 at W = 2 had not let them settle back when the lock froze X1.
      - S3 and S4 at W = 8, S5 and S6 at W = 4 (see the design failure notes).
-     - Model bench, row ``model_range``: 1.27 LSB at ss_cold, 0.77 LSB at ff_hot; convert bench
+     - Model bench, row ``model_range``: 1.27 LSB at ss_cold, 0.52 LSB at ff_hot; convert bench
        dark codes 8 for x = 7.6 to 8.4 at ss_cold.
    * - M2
      - medium
@@ -284,9 +284,14 @@ says so, and its row is in ``signoff/pending``.
        lock can cover a slow one. With the drawn comparator (47 ns for 2 mV at ff_hot) code 510 is
        empty at ff_hot and half as wide as the others at ss_cold, and the column reads 511 from
        x = 508.5 at ff_hot.
-     - None found. Four attempts on the comparator and rampnet are recorded in the design failure
-       notes; the comparator needs about twice its small-signal speed at ff_hot.
-     - Model bench, row ``dnl_min`` at ff_hot: -1 LSB, listed in ``signoff/pending``.
+     - None yet. Four attempts on the comparator and rampnet are recorded in the design failure
+       notes. With the model's comparator integrating an overdrive that the fine ramp takes down
+       (case E2), code 510 needs a small-overdrive charge of about 15, 12 and 30 ns mV at tt,
+       ss_cold and ff_hot, against the drawn 53, 39 and 80 (linearity note, top of the range).
+     - Model bench, rows ``dnl_min`` (-1 LSB at ss_cold and ff_hot) and ``inl_min`` (-1.89 and
+       -2.26 LSB), and the logic bench's 14 range failures at the top, listed in
+       ``signoff/pending`` (CI run named in the README); ``make top``: the transistors read 511
+       from x = 508.25, 508.5 and 507.75 at tt, ss_cold and ff_hot.
    * - M3
      - medium
      - The project's row ``offset_budget`` (0.18 mV sigma at every corner) read 0.184 and 0.189 mV
@@ -296,7 +301,8 @@ says so, and its row is in ``signoff/pending``.
        each missed a delay row or the other corner.
      - Offset bench: with the rampnet of case E1, whose changed devices draw new seeds, 0.096,
        0.085 and 0.155 mV at tt, ss_cold and ff_hot (``signoff sim signoff/rajramp_column.toml
-       offset``, 2026-12-23), so the row is met and left ``signoff/pending``. The true sigma is
+       offset``, 2026-12-23), so the row is met and left ``signoff/pending``; with its bottom-plate
+       capacitors 0.083, 0.139 and 0.159 mV (CI run named in the README). The true sigma is
        unchanged, so a later draw can miss again; the comparator of the next change is to give it
        margin. The model's DNL at three sigma of its own seeded difference is 0.56 LSB.
    * - E1

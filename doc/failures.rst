@@ -419,4 +419,7 @@ transistor codes of ``make top``:
 
 The third is kept. Its lock parameters, dip1 and dip2 at the three slice levels, are new figures of
 the model slice bench (``dip1_mvns``, ``dip2_mvns``), which the model bench and the agreement bench
-take at each corner as they take the lock error.
+take at each corner as they take the lock error. With it the model bench's DNL and INL and the logic
+bench's range check miss at the top, as the transistors do, and the planted CMP2 fault, which the
+logic bench guards, cannot be caught there until the top codes come back; all are listed in
+``signoff/pending``.

@@ -150,27 +150,30 @@ two-point correction that the code error uses. The figures are the worst of the 
      - ss_cold
      - ff_hot
    * - sigma of the trip difference, mV
-     - 0.145
-     - 0.129
-   * - largest DNL, LSB (at minus three sigma)
+     - 0.123
+     - 0.124
+   * - largest DNL, LSB
+     - 0.50
      - 0.56
-     - 0.56
-   * - most negative DNL, LSB (code 510)
-     - -0.50
+   * - most negative DNL, LSB (code 510, and 509 at ff_hot)
+     - -1.00
      - -1.00
    * - INL, LSB
-     - -0.57 to 0.55
-     - -1.26 to 0.55
+     - -1.89 to 0.38
+     - -2.26 to 0.52
    * - corrected edges of codes 1 and 511 from x = 1 and 511, LSB (row ``model_range``)
      - 1.27
-     - 0.77
+     - 0.52
 
-The boundary DNL is 0.56 LSB at three sigma, inside the budget's 0.62 and 0.74 LSB at ss_cold and
-ff_hot, because the seeded slices give a smaller sigma than the budget's two parts added. Apart from code 510 every code of the sweep is
-within 0.56 LSB. Code 510 is the top step's own limit. A CMP1 decision at 1 to 2 mV there must
-come within about two clocks, and no later lock covers a slow one, so it is half as wide as the
-others at ss_cold and empty at ff_hot. The design failure notes record the four attempts made on
-it, and the row stays open.
+From the model bench of the CI run named in the README. The boundary DNL is at most 0.56 LSB at
+three sigma, inside the budget's 0.62 and 0.74 LSB at ss_cold and ff_hot, because the seeded slices
+give a smaller sigma than the budget's two parts added. Below code 509 every code of the sweep is
+within 0.56 LSB. The top codes are the top step's own limit: a CMP1 decision at 1 to 2 mV there
+must come within about two clocks while the fine ramp takes the overdrive down, and no later lock
+covers a slow one. With the model's comparator of the design failure note "Model too kind at the
+top of the range", code 510 is empty at both corners and code 509 at ff_hot, the transition into
+511 sets the INL minimum, and the next section sets out the transistors beside it. The rows stay
+open.
 
 Top of the range
 ----------------
@@ -336,6 +339,6 @@ amplitude or centre is linear in x, so the correction removes it. At mid-scale t
      - -1.284 to 0.540
 
 From ``make histogram`` on 2026-12-23, on commit 5ff29d6 with the model whose memory is flat (the
-first rampnet). The two methods agree within 0.06 LSB on every figure. Code 510 is 0.44 LSB wide at
+first rampnet and the model's first comparator). The two methods agree within 0.06 LSB on every figure. Code 510 is 0.44 LSB wide at
 ss_cold, a little narrower than the ramp's whole steps show, and empty at ff_hot in both. Each
 record peaked at 11.7 MB in vvp, against about 21 GB that the model needed before.
