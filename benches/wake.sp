@@ -16,9 +16,7 @@ column wake, conversions held 100 ns after PD release against settled ones
 .control
 set num_threads=1
 save v(valid) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.az) v(xcol.lock)
-* The step bound is 0.5 ns: against 0.1 ns it moved the comparators' falls by 0.13 ns at most
-* (0.013 LSB on the fine ramp) and X1's locked level by 10 uV, with the same codes, in 1.7 times
-* less time (two conversions of the convert deck at tt, 2026-12-23; design failure notes).
+* The step bound is 0.5 ns, as in the convert deck, where its comment gives the comparison.
 tran 0.5n $&t_end
 
 * CODES

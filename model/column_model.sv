@@ -227,13 +227,12 @@ module column_model (
   end
 
   // One comparator after its input moved from previous to present (mV above the trip level) over the
-  // span ending at this instant. target is the level X settles to, for the step delay.
-  // A fall comes the fine delay after the crossing on the fine ramp, otherwise the step delay at the
-  // overdrive that X settles to. A rise integrates its overdrive: the output rises once the
-  // overdrive integrated from step_delay_ns after the crossing reaches step_charge, which is the
-  // step delay at a steady overdrive. Unlocked, the overdrive is the level that X settles to;
-  // locked, it is X's own, which the fine ramp takes down while a rise is still pending. At the
-  // lock itself (locking) the dip of X takes its area back from the integrated overdrive.
+  // span ending at this instant. target is the overdrive: unlocked, the level that X settles to;
+  // locked, X's own, which the fine ramp takes down while a rise is still pending.
+  // A fall comes the fine delay after the crossing on the fine ramp, otherwise the step delay. A rise
+  // integrates target: the output rises once the overdrive integrated from step_delay_ns after the
+  // crossing reaches step_charge, which is the step delay at a steady overdrive. At the lock itself
+  // (locking) the dip of X takes its area back from the integrated overdrive.
   task automatic decide(input int k, input real previous, input real present, input real span,
                         input real target, input bit on_ramp, input bit locking);
     real at, delay, now;
