@@ -21,10 +21,11 @@ Rx vx xin 200
 XCs g xin sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 
 * HELD LEVELS
-* With S_p and the AZ switch open, G and the second-stage gate only hold charge. The inductors
+* With S_p and the AZ switches open, G and the auto-zeroed stages' gates only hold charge. The inductors
 * put them at their auto-zero levels for the operating point and are open at every analysis frequency.
 Lpin vref g 1g
 Lstore xcmp.n2 xcmp.a2 1g
+Lstore3 xcmp.n3 xcmp.a3 1g
 
 * CAPACITANCE PROBES
 Ig 0 g dc 0 ac 0

@@ -20,14 +20,18 @@ SIZE = {
     "p_slow": (0.84, 0.5),    # XMdap, XMdbp
     "nor_p": (1.68, 0.15),    # NOR pull-ups, two in series
     "source": (4.0, 1.0),     # XMt: three fingers; XM8
-    "source3": (3.0, 1.0),    # XM6
-    "load": (0.42, 8.0),      # XMr1, in triode
+    "source3": (3.0, 1.0),    # XM6, XM10
+    "load": (0.42, 6.0),      # XMr1, in triode
     "cut": (4.0, 0.15),       # XMts
     "pair": (2.0, 0.25),      # XM1, XM2: four fingers each
-    "mirror": (1.5, 1.0),     # XM3, XM4: two fingers each
-    "stage": (1.0, 0.5),      # XM5; XM7: two fingers
-    "series": (1.0, 0.15),    # XM5s to XM8s
-    "az": (0.42, 0.3),        # XMsw
+    "mirror": (3.0, 2.0),     # XM3, XM4: two fingers each
+    "stage": (1.0, 0.5),      # XM5, XM9, XMca
+    "series": (1.0, 0.15),    # XM5s to XM10s
+    "az": (0.42, 0.3),        # XMsw, XMsw3
+    "last": (0.42, 1.0),      # XM7
+    "clamp": (4.0, 0.25),     # XMcb: four fingers
+    "sink": (2.0, 1.0),       # XMct
+    "sink_cut": (2.0, 0.15),  # XMcts
 }
 UNIT_CAP = 15.65              # XC11 to XC28
 BOOT_CAP = 8.7                # XCb1, XCb2
@@ -128,55 +132,105 @@ RING_CLEAR = 0.45
 BUS_HALF = 1.0          # X bus on met1 between met1 flanks, li below and met2 above
 C1_SIDE = ["left", "right", "right", "left"]   # each column's C1 units join the gap on this side, C2 the other
 
-# CMP ROW: switch drives and the tail source, the pair in its own well, the mirror, the second and
-# third stages beside their loads, then the output inverters and the series switches. XM6s sits next
-# to XM7 so that n2, the auto-zeroed node, stays short.
-CMP_ROW = [
-    ("ptap", None, "VSS", None),
-    ("nmos", "n", "az_on azb VSS AZ azb", None),      # XMazn, XMazbn
-    ("nmos", "n", "pdb PD VSS", None),                # XMpdbn
-    ("ntap", None, "VDDA", "VDDA"),
-    ("pmos", "p", "az_on azb VDDA AZ azb", "VDDA"),   # XMazp, XMazbp
-    ("pmos", "p", "pdb PD VDDA", "VDDA"),             # XMpdbp
-    ("pmos", "source", "VDDA VBP tsrc VBP VDDA VBP tsrc", "VDDA"),  # XMt
-    ("pmos", "cut", "tsrc PD tail", "VDDA"),                        # XMts
-    ("ntap", None, "tail", "tail"),
-    # XM1 (G) and XM2 (VREF) as AABBBBAA between dummies
-    ("pmos", "pair", "tail tail tail G d1 G tail VREF o1 VREF tail VREF o1 VREF tail G d1 G tail tail tail", "tail"),
-    ("ntap", None, "tail", "tail"),
-    ("ptap", None, "VSS", None),
-    # XM3 and XM4 as ABBA. Their dummies are poly lines beyond the diffusion, because a dummy transistor
-    # on d1 either stays in LVS (gate on VSS) or loads d1 (gate on d1).
-    ("nmos", "mirror", "d1 d1 VSS d1 o1 d1 VSS d1 d1", None, "VSS"),
-    ("nmos", "load", "o1 VDDA d1", None),             # XMr1
-    ("ptap", None, "VSS", None),
-    ("nmos", "n", "VBN PD n2", None),                 # XMph
-    ("nmos", "az", "a2 az_on n2", None),              # XMsw
-    ("nmos", "stage", "s5 a2 n2", None),              # XM5
-    ("nmos", "stage", "s7 n2 n3", None),              # XM7
-    ("nmos", "stage", "s7 n2 n3", None),              # XM7
-    ("ptap", None, "VSS", None),
-    ("ntap", None, "VDDA", "VDDA"),
-    ("pmos", "series", "n2 PD p6", "VDDA"),           # XM6s
-    ("pmos", "source3", "p6 VBP VDDA", "VDDA"),       # XM6
-    ("pmos", "source", "p8 VBP VDDA", "VDDA"),        # XM8
-    ("pmos", "series", "p8 PD n3", "VDDA"),           # XM8s
-    ("pmos", "p", "n4 n3 VDDA n4 OUT", "VDDA"),       # XMi1p, XMi2p
-    ("ntap", None, "VDDA", "VDDA"),
-    ("ptap", None, "VSS", None),
-    ("nmos", "n", "n3 PD VSS", None),                 # XM3pd
-    ("nmos", "n", "n4 n3 VSS n4 OUT", None),          # XMi1n, XMi2n
-    ("nmos", "series", "s5 pdb VSS pdb s7", None),    # XM5s, XM7s
-    ("ptap", None, "VSS", None),
+# CMP GROUPS, left to right: each an NMOS row at the bottom and a PMOS row above it, drawn facing
+# one shared channel. Groups start level in both rows.
+CMP_GROUPS = [
+    (  # first stage
+        [
+            ("ptap", None, "VSS", None),
+            # XM3 and XM4 as ABBA. Their dummies are poly lines beyond the diffusion, because a dummy
+            # transistor on d1 either stays in LVS (gate on VSS) or loads d1 (gate on d1).
+            ("nmos", "mirror", "d1 d1 VSS d1 o1 d1 VSS d1 d1", None, "VSS"),
+            ("nmos", "load", "o1 VDDA d1", None),             # XMr1
+            ("ptap", None, "VSS", None),
+        ],
+        [
+            ("ntap", None, "tail", "tail"),
+            # XM1 (G) and XM2 (VREF) as AABBBBAA between dummies
+            ("pmos", "pair", "tail tail tail G d1 G tail VREF o1 VREF tail VREF o1 VREF tail G d1 G tail tail tail",
+             "tail"),
+            ("ntap", None, "tail", "tail"),
+            ("pmos", "cut", "tail PD tsrc", "VDDA"),                         # XMts
+            ("pmos", "source", "tsrc VBP VDDA VBP tsrc VBP VDDA", "VDDA"),   # XMt
+            ("ntap", None, "VDDA", "VDDA"),
+        ],
+    ),
+    (  # second stage
+        [
+            ("nmos", "az", "a2 az_on n2", None),              # XMsw
+            ("nmos", "stage", "n2 a2 s5", None),              # XM5
+            ("nmos", "series", "s5 pdb VSS", None),           # XM5s
+            ("ptap", None, "VSS", None),
+            ("nmos", "n", "VBN PD n2", None),                 # XMph
+            ("nmos", "stage", "n2 n2 tc", None),              # XMca
+        ],
+        [
+            ("gap", 4.33, None, None),                        # XM6s over XMph
+            ("pmos", "source3", "VDDA VBP p6", "VDDA"),       # XM6
+            ("pmos", "series", "p6 PD n2", "VDDA"),           # XM6s
+        ],
+    ),
+    (  # clamp tail
+        [
+            ("nmos", "clamp", "tc VBN VDDA VBN tc VBN VDDA VBN tc", None),   # XMcb
+            ("nmos", "sink", "tc VBN st", None),              # XMct
+            ("nmos", "sink_cut", "st pdb VSS", None),         # XMcts
+            ("ptap", None, "VSS", None),
+        ],
+        [
+            ("ntap", None, "VDDA", "VDDA"),
+        ],
+    ),
+    (  # switch drives
+        [
+            ("nmos", "n", "az_on azb VSS AZ azb", None),      # XMazn, XMazbn
+            ("nmos", "n", "pdb PD VSS", None),                # XMpdbn
+            ("ptap", None, "VSS", None),
+        ],
+        [
+            ("pmos", "p", "az_on azb VDDA AZ azb", "VDDA"),   # XMazp, XMazbp
+            ("pmos", "p", "pdb PD VDDA", "VDDA"),             # XMpdbp
+        ],
+    ),
+    (  # third stage
+        [
+            ("nmos", "az", "a3 az_on n3", None),              # XMsw3
+            ("nmos", "stage", "n3 a3 s9", None),              # XM9
+            ("nmos", "series", "s9 pdb VSS", None),           # XM9s
+            ("ptap", None, "VSS", None),
+            ("nmos", "n", "VBN PD n3", None),                 # XMph3
+        ],
+        [
+            ("gap", 2.13, None, None),                        # XM10s over XMph3
+            ("ntap", None, "VDDA", "VDDA"),
+            ("pmos", "source3", "VDDA VBP p10", "VDDA"),      # XM10
+            ("pmos", "series", "p10 PD n3", "VDDA"),          # XM10s
+        ],
+    ),
+    (  # fourth stage and the output inverter
+        [
+            ("nmos", "series", "VSS pdb s7", None),           # XM7s
+            ("nmos", "last", "s7 n3 n4", None),               # XM7
+            ("nmos", "n", "VSS n4 OUT", None),                # XMon
+            ("ptap", None, "VSS", None),
+        ],
+        [
+            ("pmos", "source", "VDDA VBP p8", "VDDA"),        # XM8
+            ("pmos", "series", "p8 PD n4", "VDDA"),           # XM8s
+            ("pmos", "z", "n4 pdb VDDA", "VDDA"),             # XM4pd
+            ("pmos", "p", "VDDA n4 OUT", "VDDA"),             # XMop
+            ("ntap", None, "VDDA", "VDDA"),
+        ],
+    ),
 ]
-# Tracks bottom up. n2 and n3 get quiet neighbours, since their wiring sets most of the delay.
-CMP_TRACKS = [
-    "azb tsrc G a2 p6 OUT", "AZ tail s5", "VSS", "VREF n2", "d1 p8", "o1 n3", "pdb", "n4", "az_on s7", "VBP", "PD",
-    "VDDA", "VBN",
-]
-CMP_CAP = 8.5                 # XCc
-CMP_PROBED = ["a2", "n2", "o1", "d1", "n3", "tail"]
-CMP_PORTS = ["G", "VREF", "AZ", "PD", "VBP", "VBN", "OUT", "VDDA", "VSS"]
+CMP_RAILS = {"VSS": 0, "VDDA": 1}   # net: row whose outer edge carries it on met1
+CMP_CAPS = [("a2", "o1", 8.5), ("a3", "n2", 5.0)]   # XCc, XCc3: top plate, bottom plate, side
+CMP_LOW = ["n2", "a2", "a3", "n3", "o1"]   # nets given the lowest free tracks
+# Nets kept off the track beside VBN. PD's swing at wake coupled 3 fF onto VBN, whose dip held the
+# clamp tails' current off for 70 ns.
+CMP_APART = {"VBN": ["PD", "pdb", "az_on", "azb", "AZ"]}
+CMP_PROBED = ["a2", "n2", "o1", "d1", "n3", "a3", "n4", "tail"]
+CMP_PORTS = ["G", "VREF", "AZ", "PD", "VBP", "VBN", "OUT"]
 
 
 def snap(value):
@@ -184,13 +238,18 @@ def snap(value):
 
 
 class Canvas:
-    def __init__(self, cell):
+    """Draws into cell, with y mirrored about dy when flip is set."""
+
+    def __init__(self, cell, dy=0, flip=False):
         self.cell = cell
+        self.dy, self.flip = dy, flip
         layout = cell.layout()
         self.layers = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
         self.labels = {name: layout.layer(spec[0], LABEL_PURPOSE) for name, spec in LAYERS.items()}
 
     def box(self, layer, x1, y1, x2, y2):
+        if self.flip:
+            y1, y2 = self.dy - y1, self.dy - y2
         x1, x2 = sorted((snap(x1), snap(x2)))
         y1, y2 = sorted((snap(y1), snap(y2)))
         self.cell.shapes(self.layers[layer]).insert(db.DBox(x1, y1, x2, y2))
@@ -334,13 +393,18 @@ def spacing(left, right):
 
 def place(canvas, elements, x0, mirror=False):
     """Draws row elements from x0 rightwards, a mirrored list reversed and with S2 names. Neighbours
-    with the same well share one n-well. Returns the pins, each element's (left, right) and the right end."""
+    with the same well share one n-well, also across a ("gap", width, None, None) element. Returns the pins,
+    each element's (left, right) and the right end."""
     if mirror:
         rename = MIRROR.get
         elements = [(kind, size, " ".join(rename(net, net) for net in reversed(nets.split())), rename(well, well),
                      *dummy) for kind, size, nets, well, *dummy in reversed(elements)]
     pins, spans, wells, x, last = [], [], [], x0, None
     for kind, size, nets, well, *dummy in elements:
+        if kind == "gap":
+            spans.append((x, x + size))
+            x += size
+            continue
         if last:
             x += spacing(last, (kind, well))
         start = x
@@ -667,28 +731,174 @@ def rampnet(layout):
 
 # CMP
 
+def align(groups):
+    """The bottom and top rows of groups, with gaps so that each group starts level in both."""
+    trial = db.Layout()
+    sketch = Canvas(trial.create_cell("sketch"))
+    rows = ([], [])
+    for group in groups:
+        starts = [place(sketch, row + elements, 0)[1][len(row)][0] for row, elements in zip(rows, group)]
+        for row, elements, start in zip(rows, group, starts):
+            if max(starts) > start:
+                row.append(("gap", max(starts) - start, None, None))
+            row.extend(elements)
+    return rows
+
+
+def split(found, rails):
+    """Pins of the bottom (0) and top (1) rows as straps to their rail and pins for the channel,
+    each (x, y, net, side). A rail net met on a gate or in the other row gets a channel net of its
+    own, which its nearest strap also joins."""
+    straps, routed = [], []
+    for side, pins in enumerate(found):
+        for x, y, net in pins:
+            (straps if rails.get(net) == side and y < 0 else routed).append((x, y, net, side))
+    joined = []
+    for index, (x, y, net, side) in enumerate(routed):
+        if net in rails:
+            near = min((pin for pin in straps if pin[2] == net), key=lambda pin: abs(pin[0] - x))
+            name = f"{net}@{near[0]:.3f}"
+            routed[index] = (x, y, name, side)
+            if (near[0], near[1], name, near[3]) not in joined:
+                joined.append((near[0], near[1], name, near[3]))
+    return straps, routed + joined
+
+
+def assign(pins, landings, first=()):
+    """Track of each net in a channel fed from both sides, packed from the left edge up, the nets in
+    first before the others on each track. A net whose riser from below passes within 0.4 um of
+    another net's riser from above takes a lower track."""
+    ends = {}
+    for x, _, net, _ in pins:
+        ends.setdefault(net, []).append(x)
+    for x, net in landings:
+        ends.setdefault(net, []).append(x)
+    spans = {net: (min(xs) - 0.2, max(xs) + 0.2) for net, xs in ends.items()}
+    below = {net: set() for net in spans}
+    for low_x, _, low, side in pins:
+        for high_x, _, high, other in pins:
+            if side == 0 and other == 1 and low != high and abs(low_x - high_x) < 0.395:
+                below[high].add(low)
+    tracks, done = {}, set()
+    while len(tracks) < len(spans):
+        placed = []
+        for net in sorted(spans, key=lambda net: (net not in first, spans[net])):
+            if net in tracks or not below[net] <= done:
+                continue
+            if all(spans[net][0] - spans[other][1] >= 0.3 or spans[other][0] - spans[net][1] >= 0.3
+                   for other in placed):
+                placed.append(net)
+        if not placed:
+            raise ValueError(f"risers cross in a cycle among {sorted(set(spans) - done)}")
+        level = len(set(tracks.values()))
+        for net in placed:
+            tracks[net] = level
+        done.update(placed)
+    return tracks, spans
+
+
+def plan(groups):
+    """Rows, pins, capacitors and tracks of the comparator, before any drawing."""
+    trial = db.Layout()
+    sketch = Canvas(trial.create_cell("sketch"))
+    bottom, top = align(groups)
+    found = [place(sketch, row, 0)[0] for row in (bottom, top)]
+    right = max(place(sketch, row, 0)[2] for row in (bottom, top))
+    straps, pins = split(found, CMP_RAILS)
+
+    # capacitors: bottom-plate tab under the last pin of its net, top plate to a met3 island beyond
+    plates = []
+    for top_net, bottom_net, side in CMP_CAPS:
+        tab = max(x for x, _, net, _ in pins if net == bottom_net)
+        x0 = tab - 0.2 + PLATE_SIDE
+        plates.append((x0, side, tab, x0 + side + 1.6, top_net, bottom_net))
+    for first, second in zip(plates, plates[1:]):
+        if second[0] - PLATE_SIDE - first[3] < 1.0:
+            raise ValueError("the capacitors overlap")
+    landings = [(x, net) for x0, side, tab, island, top_net, bottom_net in plates
+                for x, net in ((tab, bottom_net), (island, top_net))]
+    index, spans = assign(pins, landings, CMP_LOW)
+    index = separate(index, spans, CMP_APART)
+    return bottom, top, right, straps, pins, plates, index, spans
+
+
+def separate(index, spans, apart):
+    """Tracks with an empty one inserted wherever a net of apart runs beside one of its aggressors."""
+    index = dict(index)
+    while True:
+        for victim, aggressors in apart.items():
+            clash = [net for net in aggressors if net in index and victim in index
+                     and abs(index[net] - index[victim]) == 1
+                     and spans[net][0] < spans[victim][1] and spans[victim][0] < spans[net][1]]
+            if clash:
+                level = max(index[victim], index[clash[0]])
+                index = {net: track + (track >= level) for net, track in index.items()}
+                break
+        else:
+            return index
+
+
 def cmp(layout):
     cell = layout.create_cell("cmp")
     canvas = Canvas(cell)
-    pins, _, _ = place(canvas, CMP_ROW, 0)
-    track_y = track_heights(CMP_TRACKS)
-    base = TRACK_Y + (len(CMP_TRACKS) - 1) * TRACK_PITCH + 1.2
-    landings = []
 
-    # Cc: top plate to a2 through a met3 island beside XMsw, bottom plate to o1 through a tab
-    # The island is 1.6 um from capm, so that it clears the bottom plate by the 1.2 um of capm.2b.
-    island = min(x for x, _, net in pins if net == "a2") - 0.2
-    x0, y0 = island - 1.6 - CMP_CAP, base + PLATE_END
-    _, strap = mim(canvas, x0, y0, CMP_CAP, 1)
-    wire(canvas, "met4", strap, y0 + 0.45, island, y0 + 0.45, 0.5)
-    via(canvas, island, y0 + 0.45, "met3", "met4")
-    wire(canvas, "met3", island, track_y["a2"] - 0.2, island, y0 + 0.45, 0.4)
-    wire(canvas, "met3", x0 + 0.3, track_y["o1"] - 0.2, x0 + 0.3, y0, 0.4)
-    landings += [(island, "a2", "via2"), (x0 + 0.3, "o1", "via2")]
+    # The first stage's risers can cross in a cycle for some sizes of the pair and the mirror. The
+    # pair is then moved right in 50 nm steps until the channel can be routed.
+    for step in range(40):
+        bottom_first, top_first = CMP_GROUPS[0]
+        shifted = [(bottom_first, [("gap", 0.05 * step, None, None)] * bool(step) + top_first)] + CMP_GROUPS[1:]
+        try:
+            bottom, top, right, straps, pins, plates, index, spans = plan(shifted)
+            break
+        except ValueError as error:
+            failure = error
+    else:
+        raise failure
+    place(canvas, bottom, 0)
 
-    ends = channel(canvas, pins, landings, CMP_TRACKS)
+    # channel between the rows, the top row drawn mirrored above it
+    track_y = {net: TRACK_Y + track * TRACK_PITCH for net, track in index.items()}
+    base = max(track_y.values()) + TRACK_Y
+    place(Canvas(cell, base, flip=True), top, 0)
+    pins = [(x, base - y if side else y, net, side) for x, y, net, side in pins]
+    for net, (left, end) in spans.items():
+        canvas.box("met2", left, track_y[net] - TRACK_W / 2, end, track_y[net] + TRACK_W / 2)
+    cuts = {}
+    for x, y, net, side in sorted(pins):
+        reach = track_y[net] + (-0.17 if side else 0.17)
+        canvas.box("met1", x - 0.115, y, x + 0.115, reach)
+        canvas.rect("met1", x, track_y[net], 0.26, 0.34)
+        near = [cut for cut in cuts.get(net, []) if x - cut < 0.4]
+        if near:  # risers from both sides met: one cut, pads bridged
+            canvas.box("met1", near[-1], track_y[net] - 0.17, x, track_y[net] + 0.17)
+        else:
+            canvas.rect("via1", x, track_y[net], 0.15, 0.15)
+            cuts.setdefault(net, []).append(x)
+
+    # rails beyond the rows
+    depth = [max(SIZE[size][0] if size else TAP_H for kind, size, *_ in row if kind != "gap") for row in (bottom, top)]
+    rails = {"VSS": -depth[0] - 0.6, "VDDA": base + depth[1] + 0.6}
+    for net, y in rails.items():
+        canvas.box("met1", -0.3, y - 0.25, right + 0.3, y + 0.25)
+        canvas.label("met1", net, right / 2, y)
+    for x, y, net, side in straps:
+        edge = base if side else 0
+        canvas.box("met1", x - 0.115, edge, x + 0.115, rails[net])
+
+    # capacitors below the bottom rail, tops level
+    for x0, side, tab, island, top_net, bottom_net in plates:
+        y0 = rails["VSS"] - 0.25 - 1.0 - PLATE_END - side
+        _, strap = mim(canvas, x0, y0, side, 1)
+        join = y0 + side - 0.45
+        wire(canvas, "met4", strap, join, island, join, 0.5)
+        via(canvas, island, join, "met3", "met4")
+        wire(canvas, "met3", island, join, island, track_y[top_net] + 0.2, 0.4)
+        wire(canvas, "met3", tab, y0 + side, tab, track_y[bottom_net] + 0.2, 0.4)
+        canvas.rect("via2", tab, track_y[bottom_net], 0.2, 0.2)
+        canvas.rect("via2", island, track_y[top_net], 0.2, 0.2)
+
     for net in CMP_PORTS + CMP_PROBED:
-        canvas.label("met2", net, (min(ends[net]) + max(ends[net])) / 2, track_y[net])
+        canvas.label("met2", net, sum(spans[net]) / 2, track_y[net])
 
     merge_implants(canvas)
     return cell

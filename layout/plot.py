@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-SIZE = {"rampnet": (900, 900), "cmp": (1000, 360)}   # pixels
+SIZE = {"rampnet": (900, 900), "cmp": (1000, 500)}   # pixels
 
 
 def picture(name):

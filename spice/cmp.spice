@@ -18,27 +18,27 @@ XMts tail PD tsrc VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 p
 XM1 d1 G tail tail sky130_fd_pr__pfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 o1 VREF tail tail sky130_fd_pr__pfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1:1 mirror. W/L = 3 keeps d1 low, which leaves the triode load below enough gate drive at
-* ss_cold to stay linear, and L = 1 keeps d1's capacitance small for speed.
-XM3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM4 o1 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* The gain (about 7 at tt, 12 at ss_cold) is set by this NMOS in triode, about 200 kohm with its
-* gate on VDDA, and not by a diode. A diode load carries the pair's imbalance current, so its gain
-* moved with the input pair's offset and let 1/30 of that offset through the auto-zero. The
-* triode device carries no current when the pair is balanced. L = 8 keeps that leak small; a
-* shorter one gains less and doubles the offset difference.
-XMr1 o1 VDDA d1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* ss_cold to stay linear. The area keeps the mirror's current mismatch, which the load turns into
+* a shift of o1, small enough that the load stays in triode: with W = 3, L = 1 a 20 mV mismatch
+* moved the trip point by 0.6 mV at ss_cold, and the offset difference spread to 0.16 mV.
+XM3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM4 o1 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The gain is set by this NMOS in triode with its gate on VDDA, and not by a diode. A diode load
+* carries the pair's imbalance current, so its gain moved with the input pair's offset and let
+* 1/30 of that offset through the auto-zero. The triode device carries no current when the pair is
+* balanced. L = 6 gains less than the earlier L = 8, which the auto-zeroed third stage allows, and
+* keeps o1 closer to d1 under mismatch.
+XMr1 o1 VDDA d1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * Cc about 150 fF stores the offset. Raised from 30 fF, it divides the AZ switch's charge, whose
 * mismatch between CMP1 and CMP2 lands whole in the DNL below a coarse boundary.
 XCc a2 o1 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 
 * SECOND STAGE
-* M5 and M7 have the same length, so stage three trips close to the level that the auto-zero leaves
-* on n2. W = 1, L = 0.5 keeps their threshold mismatch near 7 mV, which the first stage divides by 7.
+* M5 and M9 have the same size and current, so n2 and n3 auto-zero near the same level.
 XM5 n2 a2 s5 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PD cut in series, wide enough to drop a few mV
 XM5s s5 pdb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 4 uA, 3/4 of the bias PMOS diode: enough to slew n2 back within 25 ns after a large
-* overdrive. More current raises the auto-zero loop's unity gain and costs phase margin at ss_cold.
+* about 4 uA, 3/4 of the bias PMOS diode
 XM6 p6 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * PD cut in series, wide enough to drop a few mV
 XM6s n2 PD p6 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,22 +49,47 @@ XMsw a2 az_on n2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.12 as=0.12 p
 * by a volt through Cc, which the triode load then took longer than the wake to take back.
 XMph n2 PD VBN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
+* CLAMP ON N2
+* Unclamped, n2 rails on the previous step's -35 mV, and a small overdrive then brings it back
+* with its own small current (2 mV took 34 ns). This pair hands the tail to n2 once n2 rises about
+* 200 mV above VBN, so n2 waits 200 mV from its trip point instead of a volt. W = 16 on XMcb sets
+* that margin against the clamp's leak into n2, which lowers the stage's gain and, since the leak
+* follows the clamp's own mismatch, spreads the offset: with W = 8 the offset difference at ff_hot
+* was 0.15 mV sigma, with 16 about 0.13. L = 0.25 keeps its gate small on VBN, which the step of
+* tc at PD release kicks: at L = 0.5 the bias currents took 80 ns to settle.
+XMca n2 n2 tc VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcb VDDA VBN tc VSS sky130_fd_pr__nfet_01v8 W=16 L=0.25 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail about 5 uA, a 1:1 copy of the bias NMOS diode
+XMct tc VBN st VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcts st pdb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * THIRD STAGE
-* M7 is twice as wide as M5 and M8 carries 4/3 of M6's current, so n3 rests low during the
-* auto-zero and the output inverter draws no crossbar current
-XM7 n3 n2 s7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Auto-zeroed like the second, so the clamp's loss of gain on n2 lets no un-zeroed offset through:
+* with the fourth stage's trip point on n2 directly, the offset difference was 0.21 mV at ff_hot.
+* Cc3 about 50 fF, its bottom plate on the driven node n2.
+XCc3 a3 n2 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XM9 n3 a3 s9 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9s s9 pdb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10 p10 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM10s n3 PD p10 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsw3 a3 az_on n3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMph3 n3 PD VBN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* FOURTH STAGE
+* M7 has about a fifth of M9's W/L and M8 4/3 of M10's current, so n4 rests high during the
+* auto-zero with about 60 mV of margin on n3 against mismatch, and the output inverter draws no
+* crossbar current. With M7 equal to M9 one seed in ten rested low.
+XM7 n4 n3 s7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * PD cut in series, as XM5s
 XM7s s7 pdb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM8 p8 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * PD cut in series, as XM6s
-XM8s n3 PD p8 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* holds n3 low in PD, so OUT sits at VSS
-XM3pd n3 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XM8s n4 PD p8 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds n4 high in PD, so OUT sits at VSS
+XM4pd n4 pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * OUTPUT
-* two minimum inverters square the edge for the logic's input buffer
-XMi1n n4 n3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMi1p n4 n3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.2 ps=2.2
-XMi2n OUT n4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMi2p OUT n4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.2 ps=2.2
+* minimum inverter into the logic's input buffer
+XMon OUT n4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMop OUT n4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.2 ps=2.2
 .ends cmp
