@@ -30,6 +30,7 @@ SIZE = {
     "az": (0.42, 0.3),        # XMsw, XMsw3
     "last": (0.42, 1.0),      # XM7
     "clamp": (4.0, 0.25),     # XMcb: four fingers
+    "cancel": (0.84, 0.75),   # XMkc
     "sink": (2.0, 1.0),       # XMct
     "sink_cut": (2.0, 0.15),  # XMcts
 }
@@ -175,6 +176,7 @@ CMP_GROUPS = [
             ("nmos", "clamp", "tc VBN VDDA VBN tc VBN VDDA VBN tc", None),   # XMcb
             ("nmos", "sink", "tc VBN st", None),              # XMct
             ("nmos", "sink_cut", "st pdb VSS", None),         # XMcts
+            ("nmos", "cancel", "VBN pdb VBN", None),          # XMkc
             ("ptap", None, "VSS", None),
         ],
         [

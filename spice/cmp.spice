@@ -62,6 +62,10 @@ XMcb VDDA VBN tc VSS sky130_fd_pr__nfet_01v8 W=16 L=0.25 nf=1 ad=4.64 as=4.64 pd
 * tail about 5 uA, a 1:1 copy of the bias NMOS diode
 XMct tc VBN st VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcts st pdb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PD's wiring couples about 2 fF onto VBN, whose dip at PD release the clamp tail follows for
+* 40 ns (comparator currents 58 to 67 ns from settled). This gate on pdb, which rises as PD falls,
+* puts the same charge back.
+XMkc VBN pdb VBN VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.75 nf=1 ad=0.24 as=0.24 pd=2.2 ps=2.2
 
 * THIRD STAGE
 * Auto-zeroed like the second, so the clamp's loss of gain on n2 lets no un-zeroed offset through:
