@@ -284,14 +284,14 @@ says so, and its row is in ``signoff/pending``.
        lock can cover a slow one. With the drawn comparator (47 ns for 2 mV at ff_hot) code 510 is
        empty at ff_hot and half as wide as the others at ss_cold, and the column reads 511 from
        x = 508.5 at ff_hot.
-     - None yet. Four attempts on the comparator and rampnet are recorded in the design failure
-       notes. With the model's comparator integrating an overdrive that the fine ramp takes down
-       (case E2), code 510 needs a small-overdrive charge of about 15, 12 and 30 ns mV at tt,
-       ss_cold and ff_hot, against the drawn 53, 39 and 80 (linearity note, top of the range).
-     - Model bench, rows ``dnl_min`` (-1 LSB at ss_cold and ff_hot) and ``inl_min`` (-1.89 and
-       -2.26 LSB), and the logic bench's 14 range failures at the top, listed in
-       ``signoff/pending`` (CI run named in the README); ``make top``: the transistors read 511
-       from x = 508.25, 508.5 and 507.75 at tt, ss_cold and ff_hot.
+     - A clamp on n2 keeps the second stage 200 mV from its trip point after the previous step, and
+       an auto-zeroed third stage keeps the offset (cases F1, E4). The 2 mV delay fell from 34, 28
+       and 48 ns to 13.5, 13.5 and 14.9 ns at tt, ss_cold and ff_hot, held at 16 ns by the project's
+       row ``cmp_small_delay``. Four earlier attempts are in the design failure notes.
+     - Model bench, rows ``dnl_min`` and ``inl_min`` (-0.31 and -0.56 LSB, -0.39 and -0.70 LSB at
+       ss_cold and ff_hot, ``signoff sim signoff/rajramp_column.toml model``, 2026-12-24), and the
+       logic bench with no failure; CI figures in the README. ``make top`` has not been run on this
+       comparator: its table in the linearity note is the earlier one.
    * - M3
      - medium
      - The project's row ``offset_budget`` (0.18 mV sigma at every corner) read 0.184 and 0.189 mV
@@ -348,3 +348,43 @@ says so, and its row is in ``signoff/pending``.
        ``model_memory``: 11.2 MB at ss_cold, was about 2,700 MB (``signoff sim
        signoff/rajramp_column.toml model --corner ss_cold``, 2026-12-23); ``make histogram``,
        65,536 conversions at 11.7 MB; pytest ``test_model_memory_is_flat``.
+   * - F1
+     - high
+     - Offset at ss_cold of the first comparator with a clamp and an auto-zeroed third stage:
+       0.18 mV sigma of the offset difference over 20 seeds, from two seeds whose CMP2 read
+       0.65 mV. Their o1 sat 0.3 V above the other seeds' during the auto-zero.
+     - The mirror's current mismatch moved o1 until the triode load left triode. Mirror at
+       W = 6, L = 2, load at L = 6, the clamp's XMcb wider (design failure notes, comparator with a
+       clamp and an auto-zeroed third stage).
+     - Offset bench, row ``offset_budget``: 0.095 to 0.161 mV over 20 seeds on the extracted cell
+       (``signoff sim signoff/rajramp_column.toml offset``, 2026-12-24); CI figures in the README.
+   * - F2
+     - medium
+     - In the same seed the un-zeroed fourth stage rested low during the auto-zero and sent a full
+       pulse out of OUT 1 ns after AZ fell.
+     - M7 at a fifth of its input stage's W/L, about 60 mV of margin on n3.
+     - Offset bench seeds read at the end of the auto-zero (scratch copies, 2026-12-24); the
+       logic samples no comparator within 5 ns of AZ falling.
+   * - F3
+     - low
+     - The clamp tail XMct sits in triode at rest (94 mV against 118 mV of saturation voltage at
+       ss_cold), so it carries 3.7 uA in place of 5 uA.
+     - None: the clamp still holds n2 within 0.25 V of VBN at every corner and the delays are met.
+     - ``cmp_step``, project row ``cmp_small_delay`` (16 ns).
+   * - E4
+     - medium
+     - The drawn comparator was one row whose every net ran across about 77 um, which doubled its
+       delays against the schematic; with the clamp, PD's wiring beside VBN then held the clamp tail
+       off for 70 ns at wake.
+     - Drawn in two rows facing one channel, 59 um long: n3 from 9.2 to 4.5 fF and o1 from 12.9 to
+       9.9 fF; n2 stays near 6.8 fF with Cc3's bottom plate on it. PD is kept off the track beside
+       VBN, and XMkc puts back PD's remaining charge on VBN.
+     - ``signoff run signoff/cmp.toml`` (DRC, LVS, both auto-zero loops at 101 deg or more);
+       ``bias_wake`` 30.0 ns at every corner; the linearity note gives the capacitances.
+   * - E5
+     - medium
+     - The project's ``offset_budget`` row (0.18 mV) held by the 20-seed draw only: the true sigma of
+       the earlier comparator's offset difference was near 0.15 to 0.17 mV at ss_cold and ff_hot.
+     - The comparator of cases F1 and E4.
+     - Offset bench in CI (figures in the README); about 0.09 and 0.13 mV over 40 seeds at ss_cold
+       and ff_hot in scratch copies of the offset deck outside CI.

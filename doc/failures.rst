@@ -423,3 +423,41 @@ take at each corner as they take the lock error. With it the model bench's DNL a
 bench's range check miss at the top, as the transistors do, and the planted CMP2 fault, which the
 logic bench guards, cannot be caught there until the top codes come back; all are listed in
 ``signoff/pending``.
+
+Comparator with a clamp and an auto-zeroed third stage
+------------------------------------------------------
+
+Code 510 needs a comparator that decides 1 to 2 mV within about two clocks after the previous
+step's -35 mV. Probed in ``cmp_step`` at tt, the earlier comparator's n2 railed at 1.79 V on -30 mV,
+and a 2 mV overdrive then brought it back to the trip point near 0.7 V with its own small imbalance
+current, which was most of its 34 ns. The comparator now has a clamp on n2, an auto-zeroed third
+stage and a two-row drawing. What failed on the way:
+
+- The clamp pair (gate and drain on n2 against a wide device on VBN, a 5 uA tail from VBN) holds n2
+  about 200 mV above its auto-zero level, but leaks into n2 near the trip, so the second stage gains
+  about 5.6 in place of about 100. The un-zeroed stage after it then came through: 0.21 mV sigma of
+  the offset difference at ff_hot (40 seeds, schematic). The third stage is therefore auto-zeroed
+  on its own 50 fF capacitor, and the old third stage follows it as a ratioed fourth stage.
+- That fourth stage, equal to its input stage, rested low during the auto-zero in one seed of ten
+  and sent a full pulse out as AZ opened. M7 now has a fifth of the W/L, about 60 mV of margin.
+- Offset outliers of 0.4 to 0.65 mV in a few seeds at ss_cold came from the mirror's current
+  mismatch, which the triode load turned into a shift of o1 until the load left triode: 20 mV on XM4
+  moved the trip point by 0.6 mV, 10 mV by nothing. The mirror is now W = 6, L = 2 and the load
+  L = 6. A dummy on a2 and a delayed third-stage switch, both tried, made the offset worse at ff_hot.
+  The clamp's leak, which follows its own mismatch, was the largest part left at ff_hot (about 1% of
+  a millivolt on XMca or XM5 at the input), so XMcb is twice as wide.
+- The first drawing missed ``bias_wake`` by far (73 to 80 ns against 60, about 30 on the schematic).
+  PD's wiring beside VBN kicked the NMOS line at PD release, and the clamp tail, the first current
+  source in the comparator with its gate on VBN, followed the line's 40 ns recovery; with the tail's
+  gate held at a fixed level in a diagnostic copy the figure was 30 ns. XMcb at L = 0.25 (a quarter
+  of its gate area on VBN) gave 66 to 75 ns, PD kept off the track beside VBN 58 to 67 ns. A filter
+  on the tail's gate (an NMOS of L = 8 and a MIM) gave 86 to 91 ns, degenerating the tail 30 ns at
+  ss_cold only, and narrower sources on VBP nothing. A small NMOS with its gate on pdb and both
+  ends on VBN (XMkc) now puts back the charge that PD takes: 30.0 ns at every corner.
+
+On the extracted cell (``signoff sim signoff/rajramp_column.toml`` with cmp_step, model, offset and
+bias_wake, 2026-12-24) the 2 mV delay is 13.5, 13.5 and 14.9 ns at tt, ss_cold and ff_hot (34, 28
+and 48 before), and the model bench gives ``dnl_min`` -0.31 and -0.56 LSB at ss_cold and ff_hot.
+The offset difference is 0.095 to 0.161 mV over the 20 seeds and about 0.09 and 0.13 mV over 40
+seeds of a scratch copy of the offset deck at ss_cold and ff_hot (outside CI, on the cell before
+XMcb went to L = 0.25 and XMkc was added). CI figures are in the README.

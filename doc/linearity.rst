@@ -342,3 +342,31 @@ From ``make histogram`` on 2026-12-23, on commit 5ff29d6 with the model whose me
 first rampnet and the model's first comparator). The two methods agree within 0.06 LSB on every figure. Code 510 is 0.44 LSB wide at
 ss_cold, a little narrower than the ramp's whole steps show, and empty at ff_hot in both. Each
 record peaked at 11.7 MB in vvp, against about 21 GB that the model needed before.
+
+Comparator wiring
+-----------------
+
+The comparator was redrawn in two rows facing one channel when it gained its clamp and its
+auto-zeroed third stage. Extracted wiring capacitance (sum of the extracted capacitors on each net,
+``signoff extract signoff/cmp.toml cmp``, 2026-12-24), the one-row drawing of the earlier circuit
+beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - One row (fF)
+     - Two rows (fF)
+   * - n2
+     - 6.1
+     - 6.8
+   * - o1
+     - 12.9
+     - 9.9
+   * - n3
+     - 9.2
+     - 4.5
+
+n2 now carries the bottom plate of the third stage's capacitor. Without any extracted capacitance
+the cell's 2 mV delay at tt is 6.5 ns against 13.7 ns with it, spread over o1, a3, n3, n2 and d1
+(1.5 to 2.8 ns each when its capacitors are removed).

@@ -15,28 +15,28 @@ module column_model (
   // PARAMETERS
   // Levels are referred to X. Each value comes from a block run at the corner (benches/model_slice.sp
   // locked at 0.2375, 0.5 and 0.8 V, or benches/cmp_step.sp), as model/characterise.py takes it; the
-  // defaults are those runs at tt on the extracted core (make top, 2026-12-23).
+  // defaults are those runs at tt on the extracted core (model bench at tt, 2026-12-24).
   real lsb_mv          = 600.0 / 512.0;
   real vref            = 0.5;      // V, fine ramp level at lock
   real settle_ns       = 2.08;     // slice: X1 after a staircase step, time constant
-  real lock_low_mv     = -0.66;    // slice at 0.2375 V: X1 after lock against the staircase level
-  real lock_mid_mv     = -0.97;    // slice at 0.5 V
-  real lock_top_mv     = -1.34;    // slice at 0.8 V
-  real gain1           = 0.9908;   // slice: fine-range gain of X1
-  real gain2           = 0.9904;   // slice: of X2
-  real half_step_lsb   = 15.93;    // slice: X2 below X1 after lock
-  real offset1_mv      = 0.77;     // slice trip less the fine delay at the fine slope
-  real offset2_mv      = 0.76;     // (the sampling side's charge included)
-  real fine_delay1_ns  = 17.64;    // cmp_step: output after the crossing on the fine ramp
-  real fine_delay2_ns  = 17.64;
-  real step_delay_ns   = 7.49;     // cmp_step, 15 and 2 mV steps: step_delay_ns + step_charge / overdrive
-  real step_charge     = 53.3;     // ns mV
-  real dip1_low_mvns   = 0.67;     // slice at 0.2375 V: area of X1 below its locked level after LOCK
-  real dip1_mid_mvns   = 1.18;     // slice at 0.5 V
-  real dip1_top_mvns   = 1.62;     // slice at 0.8 V
-  real dip2_low_mvns   = -109.5;   // the same for X2
-  real dip2_mid_mvns   = -108.9;
-  real dip2_top_mvns   = -108.4;
+  real lock_low_mv     = -0.64;    // slice at 0.2375 V: X1 after lock against the staircase level
+  real lock_mid_mv     = -0.95;    // slice at 0.5 V
+  real lock_top_mv     = -1.32;    // slice at 0.8 V
+  real gain1           = 0.9901;   // slice: fine-range gain of X1
+  real gain2           = 0.9899;   // slice: of X2
+  real half_step_lsb   = 15.92;    // slice: X2 below X1 after lock
+  real offset1_mv      = 0.13;     // slice trip less the fine delay at the fine slope
+  real offset2_mv      = 0.14;     // (the sampling side's charge included)
+  real fine_delay1_ns  = 16.27;    // cmp_step: output after the crossing on the fine ramp
+  real fine_delay2_ns  = 16.27;
+  real step_delay_ns   = 6.76;     // cmp_step, 15 and 2 mV steps: step_delay_ns + step_charge / overdrive
+  real step_charge     = 13.5;     // ns mV
+  real dip1_low_mvns   = 0.79;     // slice at 0.2375 V: area of X1 below its locked level after LOCK
+  real dip1_mid_mvns   = 1.31;     // slice at 0.5 V
+  real dip1_top_mvns   = 1.75;     // slice at 0.8 V
+  real dip2_low_mvns   = -109.3;   // the same for X2
+  real dip2_mid_mvns   = -108.7;
+  real dip2_top_mvns   = -108.2;
   real tick_ns         = 2.0;      // own step while X settles
 
   // PARAMETER FILE
