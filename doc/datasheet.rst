@@ -25,6 +25,13 @@ first stage stores its offset. At the hold the auto-zero opens, and then S_h mov
 of the two Cs from the column onto X1 and X2. From then on each comparator sees X - VIN around VREF
 and never the input level itself.
 
+Each comparator is a PMOS-input first stage with a triode load, whose offset is stored on Cc, an
+auto-zeroed second stage, a third stage auto-zeroed on its own capacitor Cc3, and a ratioed fourth
+stage and an inverter that drive OUT. A clamp on the second stage's output keeps it about 200 mV from
+its trip point on the large overdrive of the step before a decision, so a decision on 2 mV takes
+about 14 ns where it took 28 to 48 ns without it. The clamp's loss of gain is why the third stage is
+auto-zeroed too.
+
 The staircase rises by one step every two clocks, and a lock flop samples CMP1 in each step. The
 first step k at which X1 is above VIN gives the coarse count A = k. The lock opens S1 and S2 and
 moves both bottom plates onto RAMPF, which then falls by one step in 32 clocks and carries X1 and X2
@@ -211,12 +218,10 @@ Results
 -------
 
 The figures come from ``signoff run signoff/rajramp_column.toml`` in the clean-clone CI run of
-2026-12-23 on commit 0771192, and the bench that made each is named in parentheses. Five rows are
-unmet and listed in ``signoff/pending``: the most negative DNL and the INL at ss_cold and ff_hot and
-the logic bench's range check, all three at the top of the range, and the project's lock excursion
-of X1 and X2. In every column bench column_ctrl
-runs as its RTL in ngspice's d_cosim with Icarus, behind the kit buffers. Extracted core means
-rampnet and both comparators extracted from their layouts (capacitance only), with sh, bias and the
+2026-12-24 on commit d43b191, and the bench that made each is named in parentheses. Two project
+rows are unmet and listed in ``signoff/pending``: the lock excursion of X1 and X2. In every column
+bench column_ctrl runs as its RTL in ngspice's d_cosim with Icarus, behind the kit buffers.
+Extracted core means rampnet and both comparators extracted from their layouts (capacitance only), with sh, bias and the
 wires between blocks as schematics with estimated loads. signoff's own table marks every row of this
 configuration "schematic", while the cells file of each run holds rampnet and cmp as extracted by
 Magic, and the Netlist column follows those files. A blank cell is a corner at which the row is not
@@ -230,41 +235,42 @@ three sigma, zero and plus three sigma, sigma from 20 seeded block runs at that 
 from the widths of codes 1 to 510 and INL from the transitions into codes 1 to 511, both on the
 scale of the same two-point correction that the code error uses, and each figure is the worst of
 the three sweeps. The specification judges DNL and INL at ss_cold and ff_hot; the tt column is
-printed for the stretch rows. The most negative DNL is code 510 (and 509 at ff_hot), and the INL
-minimum the transition into 511, at the top of the range (see Special cases).
+printed for the stretch rows. The most negative DNL is code 510 at every corner, 0.25 LSB wide at
+ss_cold, at the top of the range (see Special cases).
 
 .. csv-table::
    :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot", "Netlist"
    :widths: 34, 18, 9, 9, 9, 21
 
-   "Raw code error of five back-to-back conversions, LSB (function)", "at most 8", "1", "1", "1", "extracted core"
-   "Code error at the 8 DC inputs after two-point correction, LSB (convert)", "at most 1.5", "0.43", "0.59", "0.58", "extracted core"
+   "Raw code error of five back-to-back conversions, LSB (function)", "at most 8", "0", "1", "1", "extracted core"
+   "Code error at the 8 DC inputs after two-point correction, LSB (convert)", "at most 1.5", "0.52", "0.43", "0.48", "extracted core"
    "Code valid after the hold, clocks (convert)", "at most 68", "66.0", "66.0", "66.0", "extracted core"
-   "Code shift of a hold 100 ns after PD release, LSB (wake)", "at most 1", "1", "1", "0", "extracted core"
-   "Analog power-down current, bias input excluded, uA (supply)", "at most 2", "", "", "0.90", "extracted core"
-   "Analog active power, uW (supply)", "at most 200", "86.0", "", "", "extracted core"
-   "CMP1-CMP2 offset difference, sigma of 20 seeds, mV (offset)", "at most 0.6 at tt, at most 0.18 at every corner (project)", "0.083", "0.139", "0.159", "extracted core"
-   "Auto-zero loop phase margin, deg (stability)", "at least 60", "92.7", "73.8", "98.1", "extracted cmp"
-   "Bias within 2% after PD release, ns (bias_wake)", "at most 60", "45.9", "56.4", "48.1", "bias schematic, extracted cmp"
-   "Comparator input-referred noise, .noise estimate, uV (noise)", "at most 400 (stretch)", "230", "198", "270", "extracted cmp"
-   "S1 off before a staircase edge, ns (function)", "at least 3 (project)", "4.83", "4.77", "4.86", "extracted core"
+   "Code shift of a hold 100 ns after PD release, LSB (wake)", "at most 1", "0", "0", "1", "extracted core"
+   "Analog power-down current, bias input excluded, uA (supply)", "at most 2", "", "", "0.84", "extracted core"
+   "Analog active power, uW (supply)", "at most 200", "107.3", "", "", "extracted core"
+   "CMP1-CMP2 offset difference, sigma of 20 seeds, mV (offset)", "at most 0.6 at tt, at most 0.18 at every corner (project)", "0.095", "0.115", "0.161", "extracted core"
+   "Auto-zero loop phase margin, worse of two loops, deg (stability)", "at least 60", "103.7", "104.1", "100.9", "extracted cmp"
+   "Bias within 2% after PD release, ns (bias_wake)", "at most 60", "30.0", "30.0", "30.0", "bias schematic, extracted cmp"
+   "Comparator input-referred noise, .noise estimate, uV (noise)", "at most 400 (stretch)", "254", "212", "321", "extracted cmp"
+   "S1 off before a staircase edge, ns (function)", "at least 3 (project)", "4.81", "4.76", "4.86", "extracted core"
    "Shift of X1 when S1 opens, mV (rampnet_lock)", "at least -0.59 (project)", "-0.37", "-0.43", "-0.35", "extracted rampnet"
    "Excursion of X1 at the lock, mV (rampnet_lock)", "at most 3 (project)", "4.3 (unmet)", "3.4 (unmet)", "5.3 (unmet)", "extracted rampnet"
    "Excursion of X2 at the lock, mV (rampnet_lock)", "at most 3 (project)", "3.5 (unmet)", "3.1 (unmet)", "4.0 (unmet)", "extracted rampnet"
    "Break-before-make gap in rampnet, ns (rampnet_lock)", "at least 0.2 (project)", "0.44", "0.67", "0.31", "extracted rampnet"
    "Input plate error 30 clocks after a full-scale return, LSB (sh_track)", "at most 0.1 (project)", "0.059", "0.083", "0.047", "extracted core"
-   "Comparator delay after a 15 mV step, ns (cmp_step)", "at most 13 (project)", "11.0", "10.9", "12.7", "extracted cmp"
-   "Comparator delay on the fine ramp, ns (cmp_step)", "5 to 20 (project)", "17.6", "17.6", "12.2", "extracted cmp"
-   "Systematic DNL step below a coarse boundary, LSB (fine_gain)", "at most 0.33 (project)", "0.22", "0.21", "0.24", "extracted core"
-   "Largest DNL, worst of three offset cases, LSB (model)", "at most 0.8 (0.5 stretch)", "0.38", "0.50", "0.56", "model, extracted core"
-   "Most negative DNL, LSB (model)", "at least -0.8 (-0.5 stretch)", "-1.00", "-1.00 (unmet)", "-1.00 (unmet)", "model, extracted core"
-   "Most negative INL, LSB (model)", "at least -1.5", "", "-1.89 (unmet)", "-2.26 (unmet)", "model, extracted core"
-   "Largest INL, LSB (model)", "at most 1.5", "", "0.38", "0.52", "model, extracted core"
-   "Corrected edges of codes 1 and 511 from x = 1 and 511, LSB (model)", "at most 1.5 (project)", "", "1.27", "0.52", "model, extracted core"
-   "Peak memory of the model's largest sweep, MB (model)", "at most 500 (project)", "", "11.3", "11.3", "model"
+   "Comparator delay after a 15 mV step, ns (cmp_step)", "at most 13 (project)", "7.6", "8.1", "7.8", "extracted cmp"
+   "Comparator delay after a 2 mV step that follows -30 mV, ns (cmp_step)", "at most 16 (project)", "13.5", "13.5", "14.9", "extracted cmp"
+   "Comparator delay on the fine ramp, ns (cmp_step)", "5 to 20 (project)", "16.5", "18.4", "16.3", "extracted cmp"
+   "Systematic DNL step below a coarse boundary, LSB (fine_gain)", "at most 0.33 (project)", "0.24", "0.22", "0.26", "extracted core"
+   "Largest DNL, worst of three offset cases, LSB (model)", "at most 0.8 (0.5 stretch)", "0.50", "0.38", "0.63", "model, extracted core"
+   "Most negative DNL, LSB (model)", "at least -0.8 (-0.5 stretch)", "-0.50", "-0.75", "-0.62", "model, extracted core"
+   "Most negative INL, LSB (model)", "at least -1.5", "", "-0.76", "-0.88", "model, extracted core"
+   "Largest INL, LSB (model)", "at most 1.5", "", "0.39", "0.39", "model, extracted core"
+   "Corrected edges of codes 1 and 511 from x = 1 and 511, LSB (model)", "at most 1.5 (project)", "", "1.02", "1.01", "model, extracted core"
+   "Peak memory of the model's largest sweep, MB (model)", "at most 500 (project)", "", "11.2", "11.2", "model"
    "Model codes against transistor codes at the 8 DC inputs, LSB (agreement)", "at most 1", "1", "1", "1", "model and extracted core"
    "Model codes against transistor codes at x = 508.25, 509.25 and 510.25, LSB (agreement)", "at most 1 (project)", "0", "1", "0", "model and extracted core"
-   "Failed checks of the logic bench around the model (logic)", "0", "14 (unmet)", "", "", "model, RTL in Icarus"
+   "Failed checks of the logic bench around the model (logic)", "0", "0", "", "", "model, RTL in Icarus"
    "Outputs unknown after reset in Icarus (logic)", "0", "0", "", "", "RTL"
    "Routing and DRC violations of column_ctrl (flow)", "0", "0", "", "", "routed column_ctrl"
    "Worst setup slack at the slow and fast corners with 5% derate, ns (flow)", "at least 0", "0.464", "", "", "routed column_ctrl"
@@ -276,7 +282,7 @@ takes the slow and fast Liberty itself.
    :alt: One conversion at x = 289.3 at tt
 
 One conversion at x = 289.3 on the column with its extracted core at tt, from
-``signoff sim crossings/waveform.toml waveform --corner tt --out build/waveform`` of 2026-12-23. It
+``signoff sim crossings/waveform.toml waveform --corner tt --out build/waveform`` of 2026-12-24. It
 gave code 289 with VALID 66.0 clocks after the hold. CMP1 trips in step 10, and LOCK rises at
 H + 20. CMP2 falls at fine sample 15 and CMP1 just before sample 31, so CMP1 gives the code, and
 CMP2's count, corrected by 16, gives the same code. The short pulse on both comparator outputs
@@ -299,7 +305,8 @@ PD high raises pd_a at once, which powers the analog part down:
   they keep their voltage. A refresh leg holds the PMOS line, and IBIAS keeps flowing in the input
   diode.
 - Both comparators cut their stage currents in series and hold their outputs at VSS. The auto-zero
-  switch stays closed, and the second stage's output is held on VBN, its input with it.
+  switches stay closed, and the second and third stages' outputs are held on VBN, their inputs with
+  them.
 - S_in and S_p stay closed, so the input plates follow the column with no bias current and a wake
   moves no charge on the column.
 - LOCK stays high, and CODE and VALID keep their values.
@@ -314,11 +321,10 @@ Special cases
 
 - An input above 0.8 V gives 511. The lock is forced at step 16, and CMP1 is never seen above VIN.
 - Just below 0.8 V, CMP1 must decide at 1 to 2 mV within about two clocks of the last staircase
-  step, and no later lock covers a slow decision, while the fine ramp takes the overdrive down. On
-  the transistors (``make top``, 2026-12-23) inputs read 511 from x = 508.25 at tt, 508.5 at ss_cold
-  and 507.75 at ff_hot: code 510 is 0.25 LSB wide at ss_cold and empty at tt and ff_hot, and code
-  509 is 0.25 to 0.5 LSB wide. The linearity note sets out the codes and the comparator speed that
-  the model shows the top codes need.
+  step, and no later lock covers a slow decision, while the fine ramp takes the overdrive down. In
+  the model bench code 510 is 0.5, 0.25 and 0.375 LSB wide at tt, ss_cold and ff_hot. ``make top``
+  has not been run on the present comparator; with the earlier one (2026-12-23) the transistors
+  read 511 from x = 508.25 at tt, 508.5 at ss_cold and 507.75 at ff_hot.
 - An input below 0.2 V gives 0, because neither comparator falls.
 - PD or RST_N during a conversion aborts it at once and returns column_ctrl to the sampling state.
   VALID, which fell at the hold, stays low. PD leaves CODE as it was, and RST_N clears it. The next
@@ -338,7 +344,8 @@ Layout
 The pictures show the drawn core as ``make plots`` renders it from the layouts of ``make layout``.
 rampnet holds C1 and C2 as one common-centroid array of MIM units over its row of devices, with
 the S1 and S2 bootstrap capacitors and, beyond them, the bottom plates' 1 pF capacitors at the ends
-of the row. The comparator cell is used for both CMP1 and CMP2.
+of the row. The comparator is drawn in two rows, NMOS below and PMOS above one wiring channel,
+first stage at the left, with Cc and Cc3 below the rows; the cell is used for both CMP1 and CMP2.
 
 .. image:: rampnet.png
    :alt: rampnet as drawn

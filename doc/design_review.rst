@@ -23,8 +23,8 @@ says so, and its row is in ``signoff/pending``.
        after the comparator was seen above the input, and a forced lock with CMP1 never
        seen above gives 511. Full-scale calibration at x = 496.
      - Icarus bench of ``column_ctrl`` (x = 500 to 511.9, x = 529, late comparator);
-       convert bench full-scale points; model DNL over every code. Code 510 is empty at ff_hot
-       (DNL -1) because the drawn comparator decides 2 mV too slowly at the top step (see M2).
+       convert bench full-scale points; model DNL over every code. Code 510 is the narrowest code,
+       0.25 LSB at ss_cold, because the top step's decision is the slowest (see M2).
    * - R2
      - high
      - Lock on the staircase edge. S1 and S2 open while the staircase moves and take part
@@ -54,7 +54,7 @@ says so, and its row is in ``signoff/pending``.
      - 0.3 mV a comparator referred to X, S_p included; Cs = 100 fF; gate load at most 10 fF.
      - offset bench, 20 seeds: 0.100 mV sigma of the difference at tt, 0.184 mV at ss_cold and
        0.189 mV at ff_hot (signoff run of 2026-12-23 after S3 and S4 were widened, extracted core).
-       The 0.6 mV row at tt is met; the project's 0.18 mV row at every corner is not (see M3).
+       Both rows are now met with the present comparator (see M3).
    * - R6
      - high
      - Wake chain. The bias lines and auto-zero are not settled 100 ns after PD falls.
@@ -261,7 +261,8 @@ says so, and its row is in ``signoff/pending``.
        PMOS bias line. With the drawn comparator the bias took 72 to 74 ns to settle within 2%.
      - The line's filter capacitor is 200 fF instead of 800 fF and its isolator about 17 kohm
        instead of 35 kohm, so the line recovers faster.
-     - bias_wake: 45.9 to 56.4 ns on the extracted comparator (signoff run of 2026-12-23).
+     - bias_wake: 45.9 to 56.4 ns on the earlier extracted comparator (signoff run of 2026-12-23),
+       30.0 ns at every corner on the present one (CI run named in the README; see E4).
    * - C4
      - high
      - With the comparator's triode load, a2 and n2 floating in PD came back far from their level
@@ -288,23 +289,20 @@ says so, and its row is in ``signoff/pending``.
        an auto-zeroed third stage keeps the offset (cases F1, E4). The 2 mV delay fell from 34, 28
        and 48 ns to 13.5, 13.5 and 14.9 ns at tt, ss_cold and ff_hot, held at 16 ns by the project's
        row ``cmp_small_delay``. Four earlier attempts are in the design failure notes.
-     - Model bench, rows ``dnl_min`` and ``inl_min`` (-0.31 and -0.56 LSB, -0.39 and -0.70 LSB at
-       ss_cold and ff_hot, ``signoff sim signoff/rajramp_column.toml model``, 2026-12-24), and the
-       logic bench with no failure; CI figures in the README. ``make top`` has not been run on this
+     - Model bench, rows ``dnl_min`` and ``inl_min``: -0.75 and -0.62 LSB, -0.76 and -0.88 LSB at
+       ss_cold and ff_hot (CI run named in the README), met with little margin at ss_cold, where
+       code 510 is 0.25 LSB wide; the logic bench with no failure. ``make top`` has not been run on this
        comparator: its table in the linearity note is the earlier one.
    * - M3
      - medium
      - The project's row ``offset_budget`` (0.18 mV sigma at every corner) read 0.184 and 0.189 mV
        at ss_cold and ff_hot once rampnet's new devices changed every seed's draw; the true sigma is
        near 0.17 mV, mostly from the comparators' input pair.
-     - None kept. Three attempts on the pair and the tail are recorded in the design failure notes;
-       each missed a delay row or the other corner.
-     - Offset bench: with the rampnet of case E1, whose changed devices draw new seeds, 0.096,
-       0.085 and 0.155 mV at tt, ss_cold and ff_hot (``signoff sim signoff/rajramp_column.toml
-       offset``, 2026-12-23), so the row is met and left ``signoff/pending``; with its bottom-plate
-       capacitors 0.083, 0.139 and 0.159 mV (CI run named in the README). The true sigma is
-       unchanged, so a later draw can miss again; the comparator of the next change is to give it
-       margin. The model's DNL at three sigma of its own seeded difference is 0.56 LSB.
+     - The comparator of cases F1 and E4; three earlier attempts on the pair and the tail are in the
+       design failure notes.
+     - Offset bench: 0.095, 0.115 and 0.161 mV at tt, ss_cold and ff_hot (CI run named in the
+       README); see E5 for the 40-seed figures. The model's DNL at three sigma of its own seeded
+       difference is 0.63 LSB.
    * - E1
      - high
      - Forced lock at step 16 (case R3 again). In the break-before-make gap the bottom plates float,

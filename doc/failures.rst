@@ -457,7 +457,8 @@ stage and a two-row drawing. What failed on the way:
 
 On the extracted cell (``signoff sim signoff/rajramp_column.toml`` with cmp_step, model, offset and
 bias_wake, 2026-12-24) the 2 mV delay is 13.5, 13.5 and 14.9 ns at tt, ss_cold and ff_hot (34, 28
-and 48 before), and the model bench gives ``dnl_min`` -0.31 and -0.56 LSB at ss_cold and ff_hot.
+and 48 before), and the model bench gives ``dnl_min`` -0.75 and -0.62 LSB at ss_cold and ff_hot
+(code 510 at 0.25 and 0.375 LSB, where it was empty).
 The offset difference is 0.095 to 0.161 mV over the 20 seeds and about 0.09 and 0.13 mV over 40
 seeds of a scratch copy of the offset deck at ss_cold and ff_hot (outside CI, on the cell before
 XMcb went to L = 0.25 and XMkc was added). CI figures are in the README.

@@ -150,33 +150,34 @@ two-point correction that the code error uses. The figures are the worst of the 
      - ss_cold
      - ff_hot
    * - sigma of the trip difference, mV
-     - 0.123
-     - 0.124
+     - 0.096
+     - 0.152
    * - largest DNL, LSB
-     - 0.50
-     - 0.56
-   * - most negative DNL, LSB (code 510, and 509 at ff_hot)
-     - -1.00
-     - -1.00
+     - 0.38
+     - 0.63
+   * - most negative DNL, LSB (code 510)
+     - -0.75
+     - -0.62
    * - INL, LSB
-     - -1.89 to 0.38
-     - -2.26 to 0.52
+     - -0.76 to 0.39
+     - -0.88 to 0.39
    * - corrected edges of codes 1 and 511 from x = 1 and 511, LSB (row ``model_range``)
-     - 1.27
-     - 0.52
+     - 1.02
+     - 1.01
 
-From the model bench of the CI run named in the README. The boundary DNL is at most 0.56 LSB at
-three sigma, inside the budget's 0.62 and 0.74 LSB at ss_cold and ff_hot, because the seeded slices
-give a smaller sigma than the budget's two parts added. Below code 509 every code of the sweep is
-within 0.56 LSB. The top codes are the top step's own limit: a CMP1 decision at 1 to 2 mV there
-must come within about two clocks while the fine ramp takes the overdrive down, and no later lock
-covers a slow one. With the model's comparator of the design failure note "Model too kind at the
-top of the range", code 510 is empty at both corners and code 509 at ff_hot, the transition into
-511 sets the INL minimum, and the next section sets out the transistors beside it. The rows stay
-open.
+From the model bench of the CI run named in the README. The largest DNL, 0.63 LSB at ff_hot, is the
+code below a coarse boundary at minus three sigma of the trip difference. The top codes are the top
+step's own limit: a CMP1 decision at 1 to 2 mV there must come within about two clocks while the
+fine ramp takes the overdrive down, and no later lock covers a slow one. With the comparator's
+clamp (design failure note "Comparator with a clamp and an auto-zeroed third stage") code 510 is
+0.25 LSB wide at ss_cold and 0.375 LSB at ff_hot, where the earlier comparator left it empty; it is
+the most negative DNL and the INL minimum at both corners.
 
 Top of the range
 ----------------
+
+The ``make top`` tables in this section were made with the comparator before its clamp; ``make top``
+has not been run on the present comparator.
 
 At step 16 there is no later step, so LOCK is forced while CMP1 may still be deciding on 1 to
 2 mV. With the first rampnet the bottom-plate transfer at the lock pulled X1 and X2 about 35 mV
@@ -294,8 +295,9 @@ parameters and only step_charge K changed (the small-overdrive term of the step 
 step_delay_ns + K / overdrive), gives code 510 a width of 0.2 LSB, which ``dnl_min`` (-0.8 LSB)
 needs, at K of about 15 ns mV at tt, 12 at ss_cold and 30 at ff_hot, and 0.5 LSB, which the stretch
 needs, at about 9, 6 and 20 ns mV, each with the step delay's dead time of 7.5, 8.3 and 7.4 ns that
-the comparator has now. The drawn comparator has 53, 39 and 80 ns mV. ``dnl_min`` therefore stays in ``signoff/pending`` for the comparator change that
-follows. Those sweeps convert x = 504 to 512 in steps of 1/16 LSB in the model with the
+the comparator had then. That comparator had 53, 39 and 80 ns mV; the present one has 13.6, 12.6
+and 16.3 ns mV with dead times of 6.7, 7.2 and 6.7 ns (its 2 mV delays of 13.5, 13.5 and 14.9 ns,
+CI run named in the README). Those sweeps convert x = 504 to 512 in steps of 1/16 LSB in the model with the
 parameters of ``make top``'s model runs.
 
 The code-density record

@@ -54,7 +54,7 @@ and runs in the transistor benches as RTL in ngspice's d_cosim with Icarus.
 ## Results
 
 Figures come from `signoff run signoff/rajramp_column.toml` in the clean-clone CI run of
-2026-12-23 on commit 0771192, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C) and
+2026-12-24 on commit d43b191, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C) and
 ff_hot (ff, 1.89 V, 85 C). The core, rampnet and both comparators, is drawn, and its extracted
 netlist (capacitance only) is simulated in every bench that uses it. sh and bias are schematics with
 estimated wire loads, and so are the wires between blocks. The worst corner is given. The datasheet
@@ -63,24 +63,24 @@ estimated wire loads, and so are the wires between blocks. The worst corner is g
 | Row | Limit | Result | Worst corner | Netlist |
 |---|---|---|---|---|
 | Raw code error, back-to-back conversions (function) | at most 8 LSB | 1 LSB | all | extracted core |
-| Code error at the 8 DC inputs after two-point correction (convert) | at most 1.5 LSB | 0.59 LSB | ss_cold | extracted core |
+| Code error at the 8 DC inputs after two-point correction (convert) | at most 1.5 LSB | 0.52 LSB | tt | extracted core |
 | Code valid after hold (convert) | at most 68 clocks | 66.0 clocks | all | extracted core |
-| Code shift of a conversion held 100 ns after PD release (wake) | at most 1 LSB | 1 LSB | tt, ss_cold | extracted core |
-| Analog power-down current (supply) | at most 2 uA at ff_hot | 0.90 uA | ff_hot | extracted core |
-| Analog active power (supply) | at most 200 uW at tt | 86.0 uW | tt | extracted core |
-| CMP1-CMP2 offset difference, sigma of 20 seeds (offset) | at most 0.6 mV | 0.083 mV | tt | extracted core |
-| Largest DNL (model) | at most 0.8 LSB | 0.56 LSB | ff_hot | model |
-| Most negative DNL (model) | at least -0.8 LSB | **-1.00 LSB, unmet** | ss_cold, ff_hot | model |
-| INL (model) | within 1.5 LSB | **-2.26 LSB, unmet**; at most 0.52 LSB | ff_hot | model |
+| Code shift of a conversion held 100 ns after PD release (wake) | at most 1 LSB | 1 LSB | ff_hot | extracted core |
+| Analog power-down current (supply) | at most 2 uA at ff_hot | 0.84 uA | ff_hot | extracted core |
+| Analog active power (supply) | at most 200 uW at tt | 107.3 uW | tt | extracted core |
+| CMP1-CMP2 offset difference, sigma of 20 seeds (offset) | at most 0.6 mV | 0.095 mV | tt | extracted core |
+| Largest DNL (model) | at most 0.8 LSB | 0.63 LSB | ff_hot | model |
+| Most negative DNL (model) | at least -0.8 LSB | -0.75 LSB | ss_cold | model |
+| INL (model) | within 1.5 LSB | -0.88 LSB; at most 0.39 LSB | ff_hot | model |
 | Model codes against transistor codes at the 8 DC inputs (agreement) | at most 1 LSB | 1 LSB | all | model, extracted core |
-| Auto-zero loop phase margin (stability) | at least 60 deg | 73.8 deg | ss_cold | extracted cmp |
-| Bias within 2% after PD release (bias_wake) | at most 60 ns | 56.4 ns | ss_cold | extracted cmp |
-| Failed checks of the logic bench around the model (logic) | 0 | **14, unmet** | | RTL and model in Icarus |
+| Auto-zero loop phase margin, both loops (stability) | at least 60 deg | 100.9 deg | ff_hot | extracted cmp |
+| Bias within 2% after PD release (bias_wake) | at most 60 ns | 30.0 ns | all | extracted cmp |
+| Failed checks of the logic bench around the model (logic) | 0 | 0 | | RTL and model in Icarus |
 | Outputs unknown after reset (logic) | 0 | 0 | | RTL in Icarus |
 | Routing and DRC violations of column_ctrl (flow) | 0 | 0 | | routed column_ctrl |
 | Setup and hold slack at slow and fast corners, 5% derate (flow) | at least 0 ns | 0.464 ns, 0.156 ns | | routed column_ctrl |
-| Comparator input-referred noise, .noise estimate (noise, stretch) | at most 400 uV | 270 uV | ff_hot | extracted cmp |
-| DNL (model, stretch) | within 0.5 LSB | 0.56 and -1.00 LSB | ff_hot | model |
+| Comparator input-referred noise, .noise estimate (noise, stretch) | at most 400 uV | 321 uV | ff_hot | extracted cmp |
+| DNL (model, stretch) | within 0.5 LSB | **0.63 and -0.75 LSB, unmet** | ff_hot, ss_cold | model |
 
 The model rows come from model/column_model.sv with column_ctrl's RTL in Icarus. Its parameters are
 taken from block runs on the extracted core at the same corner, and it converts x = -8 to 520 in
@@ -90,8 +90,9 @@ from the transitions into codes 1 to 511, both after the same two-point correcti
 error uses; each figure is the worst of the three sweeps. The note "Linearity at a coarse boundary"
 gives the terms. The model's comparator integrates its overdrive, and the lock takes back the area
 of X's dip from a decision still under way (design failure notes, "Model too kind at the top of the
-range"); with it the model loses the top codes as the transistors do, so the DNL, INL and
-logic-bench rows miss at the top, where the earlier model lost code 510 at ff_hot alone.
+range"). With the comparator's clamp on its second stage (design failure notes, "Comparator with a
+clamp and an auto-zeroed third stage") code 510 keeps 0.25 LSB at ss_cold and 0.375 LSB at ff_hot,
+so the most negative DNL is met with little margin at ss_cold and misses the 0.5 LSB stretch.
 
 `signoff run` notes several rows as "met on the schematic". The cells file of each bench in the
 same run holds rampnet and cmp as extracted by Magic, which is what the tables say.
@@ -100,29 +101,23 @@ The project's own rows hold the budgets that the rows above rest on:
 
 | Row | Limit | Result | Worst corner | Netlist |
 |---|---|---|---|---|
-| S1 off before a staircase edge (function) | at least 3 ns | 4.77 ns | ss_cold | extracted core |
+| S1 off before a staircase edge (function) | at least 3 ns | 4.76 ns | ss_cold | extracted core |
 | Downward shift of X1 at lock (rampnet_lock) | at least -0.59 mV | -0.43 mV | ss_cold | extracted rampnet |
 | Excursion of X1 at the lock (rampnet_lock) | at most 3 mV | **5.3 mV, unmet** | ff_hot | extracted rampnet |
 | Excursion of X2 at the lock (rampnet_lock) | at most 3 mV | **4.0 mV, unmet** | ff_hot | extracted rampnet |
 | Break-before-make gaps in rampnet (rampnet_lock) | at least 0.2 ns | 0.31 ns | ff_hot | extracted rampnet |
 | Input plates 30 clocks after a full-scale return (sh_track) | at most 0.1 LSB | 0.083 LSB | ss_cold | extracted core |
-| Comparator delay after a 15 mV step (cmp_step) | at most 13 ns | 12.7 ns | ff_hot | extracted cmp |
-| Comparator delay on the fine ramp (cmp_step) | 5 to 20 ns | 12.2 to 17.6 ns | tt | extracted cmp |
-| Systematic DNL step below a coarse boundary (fine_gain) | at most 0.33 LSB | 0.24 LSB | ff_hot | extracted core |
-| CMP1-CMP2 offset difference at every corner, 20 seeds (offset) | at most 0.18 mV | 0.159 mV | ff_hot | extracted core |
-| Corrected edges of codes 1 and 511 against x = 1 and 511 (model) | at most 1.5 LSB | 1.27 LSB | ss_cold | model |
+| Comparator delay after a 15 mV step (cmp_step) | at most 13 ns | 8.1 ns | ss_cold | extracted cmp |
+| Comparator delay after a 2 mV step that follows -30 mV (cmp_step) | at most 16 ns | 14.9 ns | ff_hot | extracted cmp |
+| Comparator delay on the fine ramp (cmp_step) | 5 to 20 ns | 16.3 to 18.4 ns | ss_cold | extracted cmp |
+| Systematic DNL step below a coarse boundary (fine_gain) | at most 0.33 LSB | 0.26 LSB | ff_hot | extracted core |
+| CMP1-CMP2 offset difference at every corner, 20 seeds (offset) | at most 0.18 mV | 0.161 mV | ff_hot | extracted core |
+| Corrected edges of codes 1 and 511 against x = 1 and 511 (model) | at most 1.5 LSB | 1.02 LSB | ss_cold | model |
 | Model codes against transistor codes at x = 508.25, 509.25, 510.25 (agreement) | at most 1 LSB | 1 LSB | ss_cold | model, extracted core |
-| Peak memory of the model's largest sweep (model) | at most 500 MB | 11.3 MB | ss_cold, ff_hot | model |
+| Peak memory of the model's largest sweep (model) | at most 500 MB | 11.2 MB | ss_cold, ff_hot | model |
 
-Five rows are unmet and stand in `signoff/pending` with their figures, and so does the planted
-CMP2 fault, whose row is one of them; the column ends SIGNOFF OPEN:
+Two rows are unmet and stand in `signoff/pending` with their figures; the column ends SIGNOFF OPEN:
 
-- The top codes (DNL -1 and INL -1.89 and -2.26 LSB at ss_cold and ff_hot, and the logic bench's 14
-  range failures at x = 508 to 508.9). At the top step no later lock can cover a slow CMP1 decision,
-  and the fine ramp takes its overdrive down. On the transistors (`make top`) inputs read 511 from
-  x = 508.25, 508.5 and 507.75 at tt, ss_cold and ff_hot. The model shows code 510 needs a
-  small-overdrive charge of about 15, 12 and 30 ns mV, against the drawn comparator's 53, 39 and 80;
-  the comparator change is next.
 - The lock excursion of X1 and X2 (3 mV): 1 pF on each bottom plate cut X1's dip from up to 18.5 mV
   to about 3 mV and its area, which is what a pending decision loses, from up to 34 to 3.7 mV ns,
   but S5's and S6's forming channels still lift the plates by up to 5.3 mV. Eight attempts are
@@ -133,26 +128,21 @@ and mismatch".
 
 The drawn cells each have a configuration of their own, signoff/rampnet.toml and signoff/cmp.toml,
 which check DRC in KLayout's deck and Magic's full rules, LVS with Magic and Netgen, and one row on
-the extracted cell (lock_shift and az_stability). Both end SIGNOFF PASS. Four faults are planted:
-a C1 unit wired to X2 (LVS) and undersized lock dummies (lock_shift) in rampnet, and
-bottom-plate switches with one finger instead of two (model_range) are caught; the CMP2 code without
-its 16-count correction is guarded by the logic bench, which fails without it too while the top
-codes are lost, so it stands in `signoff/pending`. On a patched copy it took the logic bench from
-14 to 1,726 failures and failed 8 cases of `pytest tests/test_ctrl.py` (2026-12-23).
+the extracted cell (lock_shift and az_stability). Both end SIGNOFF PASS. Four faults are planted and
+caught: a C1 unit wired to X2 (LVS) and undersized lock dummies (lock_shift) in rampnet,
+bottom-plate switches with one finger instead of two (model_range), and the CMP2 code without its
+16-count correction (logic bench).
 
 ![rampnet](doc/rampnet.png)
 
 ![cmp](doc/cmp.png)
 
 `bash .ci/run` on a clean clone with an empty HOME, in a folder whose name has capitals (pytest,
-then `signoff run` on the three configurations), took 38 min 9 s of wall time and 256 CPU minutes
-on 8 cores on 2026-12-23 (commit 0771192), on an otherwise idle machine: 155 tests passed with
-one expected failure, rampnet and cmp
-ended SIGNOFF PASS, and the column SIGNOFF OPEN with only its listed rows open. That is more than
-the 30 minutes aimed at: 256 CPU minutes are 32 minutes of 8 cores even with every core busy
-throughout. The column's spec check took 28 min 9 s of it and pytest 4 min 15 s. Putting the
-longest benches first in the configuration did not shorten it (38 min 48 s on 3481db6 before). The
-column decks now run at a 0.5 ns step bound (design failure notes, convert bench past signoff's 30-minute limit).
+then `signoff run` on the three configurations), took 16 min 7 s of wall time on 8 cores on
+2026-12-24 (commit d43b191): 155 tests passed with one expected failure, rampnet and cmp ended
+SIGNOFF PASS, and the column SIGNOFF OPEN with only its listed rows open. The same steps took 38 min
+on commit 0771192, with the comparator before it; the cause of the difference has not been
+measured.
 
 ## Use
 
