@@ -57,14 +57,16 @@ XMph n2 PD VBN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd
 * follows the clamp's own mismatch, spreads the offset: with W = 8 the offset difference at ff_hot
 * was 0.15 mV sigma, with 16 about 0.13. L = 0.25 keeps its gate small on VBN, which the step of
 * tc at PD release kicks: at L = 0.5 the bias currents took 80 ns to settle.
+* XMca as XM5, so its threshold tracks the level that the auto-zero leaves on n2
 XMca n2 n2 tc VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcb VDDA VBN tc VSS sky130_fd_pr__nfet_01v8 W=16 L=0.25 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * tail about 5 uA, a 1:1 copy of the bias NMOS diode
 XMct tc VBN st VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PD cut in series, as XM5s
 XMcts st pdb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * PD's wiring couples about 2 fF onto VBN, whose dip at PD release the clamp tail follows for
-* 40 ns (comparator currents 58 to 67 ns from settled). This gate on pdb, which rises as PD falls,
-* puts the same charge back.
+* 40 ns, so the comparator currents took 58 to 67 ns to settle. This gate on pdb, which rises as PD
+* falls, puts the same charge back.
 XMkc VBN pdb VBN VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.75 nf=1 ad=0.24 as=0.24 pd=2.2 ps=2.2
 
 * THIRD STAGE
@@ -72,10 +74,13 @@ XMkc VBN pdb VBN VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.75 nf=1 ad=0.24 as=0.24 
 * with the fourth stage's trip point on n2 directly, the offset difference was 0.21 mV at ff_hot.
 * Cc3 about 50 fF, its bottom plate on the driven node n2.
 XCc3 a3 n2 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+* XM9 as XM5 and XM10 as XM6, about 4 uA
 XM9 n3 a3 s9 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PD cuts in series, as XM5s and XM6s
 XM9s s9 pdb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM10 p10 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM10s n3 PD p10 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* AZ switch and PD hold as XMsw and XMph
 XMsw3 a3 az_on n3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMph3 n3 PD VBN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
