@@ -3,9 +3,10 @@ PYTHON_EXE ?= $(PYTHON)
 JOBS ?= 2
 CONFIG := signoff/rajramp_column.toml
 CORNER ?= tt
-STIMULI := $(foreach bench,function convert wake supply agreement,build/stimulus/$(bench).spice)
+STIMULI := $(foreach bench,function convert wake supply agreement agreement12 segment12_1 segment12_2 lock12_1 \
+	lock12_2,build/stimulus/$(bench).spice)
 
-.PHONY: all test convert crossings mismatch layout plots flow clean top histogram
+.PHONY: all test convert crossings mismatch layout plots flow clean top histogram offset
 
 all: build/column_ctrl.vvp $(STIMULI) layout
 
@@ -87,3 +88,12 @@ histogram: layout
 	$(PYTHON) benches/histogram.py --out build/histogram/records \
 		$(foreach corner,$(HISTOGRAM_CORNERS),build/histogram/$(corner)/spec/model/$(corner)) || exit $$?; \
 	exit $${status:-0}
+
+# Outside CI: the CMP1-CMP2 offset difference with 40 fixed seeds at each corner, for the true sigma
+# behind the 20-seed offset_budget row.
+offset: layout
+	signoff sim crossings/offset.toml offset --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/offset || status=$$?; \
+	for corner in tt ss_cold ff_hot; do \
+		printf '%s ' $$corner; grep -h "^diff_mv" build/offset/spec/offset/$${corner}_sample_*/run.log | \
+			awk '{ s += $$3; q += $$3 * $$3; n++ } END { m = s / n; printf "n = %d, mean %.4f mV, sigma %.4f mV\n", n, m, sqrt((q - n * m * m) / (n - 1)) }'; \
+	done; exit $${status:-0}

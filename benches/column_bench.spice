@@ -20,9 +20,6 @@ rclk clk_src clk 200
 rpd pd_src pd 200
 rrst rst_src rst_n 200
 
-xcol vin rampc rampf vref vrefh ibias clk pd rst_n
-+ code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdda vddd 0 column
-
 * OUTPUT LOADS
 xl8 code8 0 0 vddd vddd l8 sky130_fd_sc_hd__inv_1
 xl7 code7 0 0 vddd vddd l7 sky130_fd_sc_hd__inv_1
@@ -33,4 +30,7 @@ xl3 code3 0 0 vddd vddd l3 sky130_fd_sc_hd__inv_1
 xl2 code2 0 0 vddd vddd l2 sky130_fd_sc_hd__inv_1
 xl1 code1 0 0 vddd vddd l1 sky130_fd_sc_hd__inv_1
 xl0 code0 0 0 vddd vddd l0 sky130_fd_sc_hd__inv_1
+xlf2 frac2 0 0 vddd vddd lf2 sky130_fd_sc_hd__inv_1
+xlf1 frac1 0 0 vddd vddd lf1 sky130_fd_sc_hd__inv_1
+xlf0 frac0 0 0 vddd vddd lf0 sky130_fd_sc_hd__inv_1
 xlv valid 0 0 vddd vddd lv sky130_fd_sc_hd__inv_1

@@ -1,6 +1,7 @@
 column conversions at the dark, full-scale and eight DC inputs, power-gated
 .include spice/column.spice
 .include benches/column_bench.spice
+.include benches/column_9bit.spice
 .include build/stimulus/convert.spice
 .param vddd=1.8
 .csparam vhalf={vddd/2}

@@ -1,6 +1,7 @@
 column function, continuous mode, five inputs back to back
 .include spice/column.spice
 .include benches/column_bench.spice
+.include benches/column_9bit.spice
 .include build/stimulus/function.spice
 .param vddd=1.8
 .csparam vhalf={vddd/2}

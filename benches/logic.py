@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/column_ctrl.sv", "model/column_model.sv", "model/ramp_source.sv", "benches/logic_tb.sv"]
 TOTALS = re.compile(r"^logic_tb: (\d+) checks, (\d+) failures$")
+READS = re.compile(r"^logic_tb: phase words read at least \S+ ns after their falls \((\d+) reads\)$")
 FIGURES = ("failures", "reset_unknowns")
 
 
@@ -48,6 +49,9 @@ def main():
         fail(f"no final line of checks in {folder / 'logic.log'}")
     if int(totals[0].group(2)) != figures["failures"]:
         fail("the failure counts disagree")
+    reads = [match for match in map(READS.match, lines) if match]
+    if len(reads) != 1 or int(reads[0].group(1)) == 0:
+        fail(f"no single count of phase word reads in {folder / 'logic.log'}")
 
     failed = [line for line in lines if line.startswith("FAIL")]
     for line in failed[:20]:

@@ -8,6 +8,9 @@ module model_tb;
   logic       clk = 1'b0, rst_n = 1'b0, pd = 1'b0, c1, c2;
   logic [8:0] code;
   logic       valid, trk, cnv, pin, az, lock, pd_a, fast;
+  logic [7:0] ph = '0;
+  logic       mode12 = 1'b0;
+  logic [2:0] frac;
   real        vin, rampc, rampf;
 
   column_ctrl ctrl (.*);
@@ -16,6 +19,18 @@ module model_tb;
   ramp_source ramps (.az(az), .rampc(rampc), .rampf(rampf));
 
   always #5 clk = ~clk;
+
+  // PHASES
+  // +mode12 converts in 12-bit mode, with PHk k eighths of a clock behind CLK. The phases run only
+  // then, because their 16 edges a clock slow the 9-bit sweeps.
+  initial
+    mode12 = $test$plusargs("mode12");
+
+  for (genvar k = 0; k < 8; k++) begin : phases
+    always @(clk)
+      if (mode12)
+        ph[k] <= #(k * 1.25) clk;
+  end
 
   // INPUTS
   // +inputs=FILE lists x in LSB, one a line; otherwise +first, +last and +step sweep it.
@@ -75,14 +90,20 @@ module model_tb;
     output_file = $fopen(path, "w");
     if (output_file == 0)
       $fatal(1, "model_tb: cannot write %s", path);
-    $fdisplay(output_file, "# x code");
+    if (mode12)
+      $fdisplay(output_file, "# x code frac");
+    else
+      $fdisplay(output_file, "# x code");
     vin = 0.2 + inputs[0] * LSB;
 
     #22 rst_n = 1'b1;
     while (done < inputs.size()) begin
       disable watchdog;
       @(posedge valid);
-      #1 $fdisplay(output_file, "%0.6f %0d", x_held, code);
+      if (mode12)
+        #1 $fdisplay(output_file, "%0.6f %0d %0d", x_held, code, frac);
+      else
+        #1 $fdisplay(output_file, "%0.6f %0d", x_held, code);
       done += 1;
     end
     $fclose(output_file);

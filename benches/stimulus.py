@@ -1,6 +1,7 @@
 """Writes the timed sources of the column benches: staircase, fine ramp, column input, PD and RST_N."""
 
 import argparse
+import functools
 import pathlib
 
 CLOCK = 10e-9
@@ -20,6 +21,16 @@ INPUTS = [37.4, 63.75, 125.9, 160.25, 289.3, 319.75, 448.25, 472.6]
 TOP = [506 + n / 4 for n in range(24)]       # quarter-LSB grid up to 511.75
 TOP_GROUPS = 3
 TOP_AGREEMENT = [508.25, 509.25, 510.25]
+
+# 12-BIT SWEEPS
+# Inside segment 4 CMP1 decides throughout, 8 LSB from either lock change. On the extracted core at
+# tt the lock moves from 5 to 6 between x = 152.5 and 153.0 (a 12-bit run of x = 150.5 to 154 in
+# half-LSB steps), about 3 LSB below the model's x = 155.8, so the lock sweep is centred on the
+# transistors' change. Each sweep runs as two halves, and each half starts with a conversion that is
+# not counted, so that none of the counted ones starts from the operating point.
+SEGMENT12 = [100 + n / 8 for n in range(1, 17)]
+LOCK12 = [151.875 + n / 8 for n in range(16)]
+HALVES = 2
 
 
 def vin(x):
@@ -47,6 +58,16 @@ def convert():
 
 def agreement():
     return gated(INPUTS + TOP_AGREEMENT, ["input"] * 8 + ["top"] * 3)
+
+
+def agreement12():
+    return gated(INPUTS, ["input"] * len(INPUTS))
+
+
+def sweep12(xs, half):
+    size = len(xs) // HALVES
+    part = xs[(half - 1) * size:half * size]
+    return gated(part[:1] + part, ["settle"] + ["input"] * len(part))
 
 
 def top(group):
@@ -99,7 +120,10 @@ def waveform():
 
 
 SCHEDULES = {"function": function, "convert": convert, "wake": wake, "supply": supply, "waveform": waveform,
-             "agreement": agreement, "top1": lambda: top(1), "top2": lambda: top(2), "top3": lambda: top(3)}
+             "agreement": agreement, "top1": lambda: top(1), "top2": lambda: top(2), "top3": lambda: top(3),
+             "agreement12": agreement12}
+SCHEDULES.update({f"segment12_{half}": functools.partial(sweep12, SEGMENT12, half) for half in range(1, HALVES + 1)})
+SCHEDULES.update({f"lock12_{half}": functools.partial(sweep12, LOCK12, half) for half in range(1, HALVES + 1)})
 
 
 # WAVEFORMS

@@ -1,6 +1,7 @@
 column supply, active power over a continuous cycle and current after 1 us of PD
 .include spice/column.spice
 .include benches/column_bench.spice
+.include benches/column_9bit.spice
 .include build/stimulus/supply.spice
 .param vddd=1.8
 .csparam tclk=10n

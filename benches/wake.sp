@@ -1,6 +1,7 @@
 column wake, conversions held 100 ns after PD release against settled ones
 .include spice/column.spice
 .include benches/column_bench.spice
+.include benches/column_9bit.spice
 .include build/stimulus/wake.spice
 .param vddd=1.8
 .csparam vhalf={vddd/2}

@@ -1,6 +1,7 @@
 column waveform, one power-gated conversion at x = 289.3 for the datasheet
 .include spice/column.spice
 .include benches/column_bench.spice
+.include benches/column_9bit.spice
 .include build/stimulus/waveform.spice
 .param vddd=1.8
 .csparam vhalf={vddd/2}

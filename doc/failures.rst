@@ -462,3 +462,46 @@ and 48 before), and the model bench gives ``dnl_min`` -0.75 and -0.62 LSB at ss_
 The offset difference is 0.095 to 0.161 mV over the 20 seeds and about 0.09 and 0.13 mV over 40
 seeds of a scratch copy of the offset deck at ss_cold and ff_hot (outside CI, on the cell before
 XMcb went to L = 0.25 and XMkc was added). CI figures are in the README.
+
+Offset margin at ff_hot
+-----------------------
+
+The row ``offset_budget`` holds the 20-seed sigma of the CMP1-CMP2 offset difference to 0.18 mV,
+and a true sigma of 0.14 mV or less would hold it for any draw of seeds. ``make offset`` (40 fixed
+seeds, extracted cmp, commit 06903dd with the target added, 2026-12-24) gives 0.101, 0.103 and
+0.158 mV at tt, ss_cold and ff_hot, so ff_hot has no such margin: a 20-seed estimate of a true
+0.158 mV passes 0.18 mV about four times in five. What was tried:
+
+- XMcb back at L = 1 from 0.25, since its mismatch sets the clamp's leak into n2 and XMkc now
+  cancels PD's charge on VBN: ``bias_wake`` rose to 68 to 72 ns against 60 (``signoff sim`` of
+  bias_wake and cmp_step at the three corners), so the offset was not run.
+- A threshold sensitivity of the schematic cell at ff_hot (each device's VTH moved by 2 mV in
+  cmp_step, weighted by the kit's VTH mismatch for its area) adds up to 0.025 mV a comparator,
+  0.035 mV for the difference, the input pair 0.017 mV each. Threshold mismatch alone thus explains
+  a fifth of the figure, and the rest comes from the kit's other mismatch terms, which this run does
+  not separate.
+
+The margin stays open in ``signoff/pending`` with its figure. A run with the mismatch of one device
+group switched off at a time (a copy of the kit's device with its mismatch switch at zero) is the
+next step, since it would name the devices before any is resized.
+
+Lock change below the model's
+-----------------------------
+
+The 12-bit sweep across a lock change (bench ``sweep12``, tt, extracted core, 2026-12-24) found
+the lock moving from step 5 to step 6 between x = 152.75 and 152.875 on the transistors, where the
+model moves it near x = 155.8. CMP1 thus needs about 8.5 mV at step 5 on the transistors and
+about 5 mV in the model to decide before the lock flop samples. A copy of the waveform deck at
+x = 152.875 (tt, 0.1 ns step, outside any make target) shows why. After the staircase step X1 - VIN
+goes from -29.4 mV to -8.9 mV in 1 ns and to -0.1 mV in 4 ns, and then creeps up with a time
+constant near 5 ns, to 5.1 mV at 8 ns and 7.6 mV at 14 ns. CMP1 rose 10.6 ns after X1 crossed
+VIN, about 0.1 ns too late. The model's X1 follows the staircase with the single 2.08 ns time
+constant of its slice run, which has 98% of the step at 8 ns, so its CMP1 sees the whole
+overdrive sooner.
+
+The tail is the charge that the step puts on the bottom plate through C1, which returns to VREF
+through S3 and the reference's source impedance. In 9 bits the position of the lock change does
+not matter, because CMP2 gives the same code at either lock. In 12 bits it moves the fall-back of
+the code by about 3 LSB, and its size is the same (1 LSB12 on the transistors, 1 LSB12 in the
+model at its own change). The model needs a second, slower time constant on X1, fitted from the
+slice run, and the case stays in ``signoff/pending`` until it has one.

@@ -103,6 +103,12 @@ corner, with 0.06 LSB to spare at ff_hot. The 0.5 LSB stretch is met at tt only.
 rows hold the boundary step at most 0.33 LSB and the offset difference at most 0.18 mV sigma at
 each corner. The real-number model takes the same terms and judges DNL over every code.
 
+With the present comparator the offset difference is 0.095, 0.115 and 0.161 mV sigma over the 20
+seeds of the CI run named in the README. Over 40 fixed seeds (``make offset`` on commit 06903dd,
+2026-12-24) it is 0.101, 0.103 and 0.158 mV at tt, ss_cold and ff_hot. At ff_hot that leaves the
+row about one chance in five of missing on another draw of 20 seeds, and the margin is listed in
+``signoff/pending`` (design failure note "Offset margin at ff_hot").
+
 How it was closed
 -----------------
 
@@ -175,9 +181,6 @@ the most negative DNL and the INL minimum at both corners.
 
 Top of the range
 ----------------
-
-The ``make top`` tables in this section were made with the comparator before its clamp; ``make top``
-has not been run on the present comparator.
 
 At step 16 there is no later step, so LOCK is forced while CMP1 may still be deciding on 1 to
 2 mV. With the first rampnet the bottom-plate transfer at the lock pulled X1 and X2 about 35 mV
@@ -299,6 +302,51 @@ the comparator had then. That comparator had 53, 39 and 80 ns mV; the present on
 and 16.3 ns mV with dead times of 6.7, 7.2 and 6.7 ns (its 2 mV delays of 13.5, 13.5 and 14.9 ns,
 CI run named in the README). Those sweeps convert x = 504 to 512 in steps of 1/16 LSB in the model with the
 parameters of ``make top``'s model runs.
+
+With the present comparator and its clamp, ``make top`` gives these widths:
+
+.. list-table:: Widths of codes 506 to 511 in LSB, transistors / model, present comparator
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 506
+     - 0.75 / 0.75
+     - 0.25 / 0
+     - 1.00 / 1.00
+   * - 507
+     - 1.00 / 1.00
+     - 1.00 / 1.00
+     - 0.75 / 1.00
+   * - 508
+     - 0.75 / 0.75
+     - 0.75 / 1.00
+     - 1.00 / 0.75
+   * - 509
+     - 1.00 / 1.00
+     - 0.75 / 1.00
+     - 1.00 / 1.00
+   * - 510
+     - 0.75 / 0.50
+     - 0.75 / 0.25
+     - 0.75 / 0.50
+   * - 511
+     - 1.75 / 2.00
+     - 2.50 / 2.75
+     - 1.50 / 1.50
+
+Every code up to 511 now converts on the transistors at every corner. They read 511 from x = 510.25
+at tt, 509.5 at ss_cold and 510.5 at ff_hot, and the model from 510.0, 509.25 and 510.5. Over the
+whole grid the two differ by 1 LSB at most at every corner. The model's code 510 is a quarter LSB
+narrower than the transistors' at tt and ss_cold, so the model's ``dnl_min`` errs on the safe side.
+Figures from ``make top`` on commit 06903dd, run on 2026-12-24 (18 min 25 s of wall time, beside
+another run of the offset bench).
+
+At the bottom of the range, a copy of the convert bench with its inputs changed to x = 0.5, 1.0,
+1.5 and 2.0 (extracted core, tt, commit b4d5324, 2026-12-24, outside any make target) read codes 0,
+0, 1 and 1, and the same copy at x = 508.5, 509.25, 510.0 and 510.75 read 509, 509, 510 and 511.
 
 The code-density record
 -----------------------

@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,6 +47,7 @@ def metric(stage, key):
 def main():
     if "FLOW_HOME" not in os.environ:
         fail("FLOW_HOME is not set")
+    started = time.monotonic()
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
 
@@ -59,21 +61,28 @@ def main():
     report = make("slack.log", "run", f"RUN_SCRIPT={FLOW_DIR / 'slack.tcl'}",
                   "RUN_LOG_NAME_STEM=slack")
     slack = {}
-    for corner, check, value in re.findall(r"^slack (\w+) (setup|hold) (\S+)$", report, re.M):
-        slack[corner, check] = float(value)
+    for kind, corner, check, value in re.findall(r"^(slack|capture) (\w+) (setup|hold) (\S+)$", report,
+                                                 re.M):
+        try:
+            slack[kind, corner, check] = float(value)
+        except ValueError:
+            fail(f"{kind} {corner} {check} reads {value!r} in {WORK / 'slack.log'}")
     for corner in CORNERS:
-        for check in ("setup", "hold"):
-            if not math.isfinite(slack.get((corner, check), math.nan)):
-                fail(f"no {check} slack at the {corner} corner in {WORK / 'slack.log'}")
-        print(f"{corner} corner: setup slack {slack[corner, 'setup']:.3f} ns, "
-              f"hold slack {slack[corner, 'hold']:.3f} ns")
+        for kind in ("slack", "capture"):
+            for check in ("setup", "hold"):
+                if not math.isfinite(slack.get((kind, corner, check), math.nan)):
+                    fail(f"no {kind} {check} slack at the {corner} corner in {WORK / 'slack.log'}")
+        print(f"{corner} corner: setup slack {slack['slack', corner, 'setup']:.3f} ns, "
+              f"hold slack {slack['slack', corner, 'hold']:.3f} ns; capture flops to CLK: setup "
+              f"{slack['capture', corner, 'setup']:.3f} ns, hold {slack['capture', corner, 'hold']:.3f} ns")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"routing: {drc} detailed-route DRC violations, {antenna} nets with antenna violations")
-    print(f"CPU time of the flow: {usage.ru_utime + usage.ru_stime:.0f} s")
+    print(f"CPU time of the flow: {usage.ru_utime + usage.ru_stime:.0f} s, "
+          f"wall time {time.monotonic() - started:.0f} s")
     print(f"violations = {drc + antenna}")
-    print(f"setup_slack_ns = {min(slack[corner, 'setup'] for corner in CORNERS):.4f}")
-    print(f"hold_slack_ns = {min(slack[corner, 'hold'] for corner in CORNERS):.4f}")
+    print(f"setup_slack_ns = {min(slack['slack', corner, 'setup'] for corner in CORNERS):.4f}")
+    print(f"hold_slack_ns = {min(slack['slack', corner, 'hold'] for corner in CORNERS):.4f}")
 
 
 if __name__ == "__main__":

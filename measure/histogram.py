@@ -122,20 +122,13 @@ def measure(record, sine):
     return figures, dnl, inl
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m measure.histogram RECORD", file=sys.stderr)
-        return 2
+def record_figures(path):
     sine = Sine()
-    try:
-        figures, _, _ = measure(read_record(argv[0], sine), sine)
-    except ValueError as error:
-        print(f"measure.histogram: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return measure(read_record(path, sine), sine)[0]
+
+
+def main(argv=None):
+    return linearity.command("histogram", sys.argv[1:] if argv is None else argv, record_figures)
 
 
 if __name__ == "__main__":

@@ -18,27 +18,35 @@ class TransferError(ValueError):
     pass
 
 
-def read_transfer(path):
-    """(x, code) pairs of a sweep, x rising in equal steps of at most 1/16 LSB."""
+def read_columns(path, header):
+    """(line number, line, values) for each line of numbers under the header, as many as the header names."""
     path = pathlib.Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise TransferError(f"{path}: {error.strerror}") from None
-    if not lines or not lines[0].startswith("#") or lines[0].lstrip("#").split() != HEADER:
-        raise TransferError(f"{path}:1: expected the header '# {' '.join(HEADER)}'")
+    if not lines or not lines[0].startswith("#") or lines[0].lstrip("#").split() != header:
+        raise TransferError(f"{path}:1: expected the header '# {' '.join(header)}'")
 
-    points = []
+    rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
             continue
         words = line.split()
         try:
-            if len(words) != 2:
+            if len(words) != len(header):
                 raise ValueError
-            x, code = float(words[0]), float(words[1])
+            values = [float(word) for word in words]
         except ValueError:
-            raise TransferError(f"{path}:{number}: expected 'x code', got {line!r}") from None
+            raise TransferError(f"{path}:{number}: expected '{' '.join(header)}', got {line!r}") from None
+        rows.append((number, line, values))
+    return rows
+
+
+def read_transfer(path):
+    """(x, code) pairs of a sweep, x rising in equal steps of at most 1/16 LSB."""
+    points = []
+    for number, line, (x, code) in read_columns(path, HEADER):
         if not math.isfinite(x) or code != int(code) or not 0 <= code <= codes.TOP_CODE:
             raise TransferError(f"{path}:{number}: bad point {line!r}")
         points.append((x, int(code)))
@@ -46,12 +54,12 @@ def read_transfer(path):
     return points
 
 
-def check_sweep(points, where="sweep"):
+def check_sweep(points, where="sweep", finest=FINEST_STEP):
     if len(points) < 2:
         raise TransferError(f"{where}: fewer than two points")
     step = points[1][0] - points[0][0]
-    if not 0 < step <= FINEST_STEP + 1e-12:
-        raise TransferError(f"{where}: step {step} LSB is not in (0, 1/16]")
+    if not 0 < step <= finest + 1e-12:
+        raise TransferError(f"{where}: step {step} LSB is not in (0, {finest}]")
     for (x0, _), (x1, _) in zip(points, points[1:]):
         if abs(x1 - x0 - step) > 1e-6:
             raise TransferError(f"{where}: uneven step between x = {x0} and {x1}")
@@ -106,25 +114,30 @@ def measure(points):
     return figures, dnl, inl
 
 
-def write_table(path, dnl, inl):
-    lines = ["# code dnl_lsb inl_lsb"]
+def write_table(path, dnl, inl, header="# code dnl_lsb inl_lsb"):
+    lines = [header]
     lines += [f"{code} {dnl[code]:.4f} {inl[code]:.4f}" for code in sorted(dnl)]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def command(name, argv, figures_of):
+    """Prints the figures of the one transfer file in argv; the exit status of a command line."""
     if len(argv) != 1:
-        print("usage: python3 -m measure.linearity TRANSFER", file=sys.stderr)
+        print(f"usage: python3 -m measure.{name} TRANSFER", file=sys.stderr)
         return 2
     try:
-        figures, _, _ = measure(read_transfer(argv[0]))
+        figures = figures_of(argv[0])
     except ValueError as error:
-        print(f"measure.linearity: {error}", file=sys.stderr)
+        print(f"measure.{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.4f}" if isinstance(value, float) else f"{figure} = {value}")
     return 0
+
+
+def main(argv=None):
+    return command("linearity", sys.argv[1:] if argv is None else argv,
+                   lambda path: measure(read_transfer(path))[0])
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 * rajramp-column: one ADC column, analog blocks with the control logic as RTL through d_cosim
 
-.subckt column VIN RAMPC RAMPF VREF VREFH IBIAS CLK PD RST_N
-+ CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID VDDA VDDD VSS
+* The phases arrive as the logic's digital nets DPH7..DPH0, from column_phases below or as a bench's
+* digital events.
+.subckt column VIN RAMPC RAMPF VREF VREFH IBIAS CLK PD RST_N DPH7 DPH6 DPH5 DPH4 DPH3 DPH2 DPH1 DPH0 MODE12
++ CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FRAC2 FRAC1 FRAC0 VALID VDDA VDDD VSS
 
 * ANALOG
 xbias IBIAS pd_a fast vbp vbn VDDA VSS bias
@@ -33,17 +35,21 @@ xbc2 cmp2 VSS VSS VDDD VDDD c2 sky130_fd_sc_hd__buf_1
 xbclk CLK VSS VSS VDDD VDDD clk_b sky130_fd_sc_hd__buf_2
 xbpd PD VSS VSS VDDD VDDD pd_b sky130_fd_sc_hd__buf_2
 xbrst RST_N VSS VSS VDDD VDDD rst_b sky130_fd_sc_hd__buf_2
-ain [clk_b rst_b pd_b c1 c2] [dclk drst dpd dc1 dc2] column_in
+xbmode MODE12 VSS VSS VDDD VDDD mode_b sky130_fd_sc_hd__buf_2
+ain [clk_b rst_b pd_b c1 c2 mode_b] [dclk drst dpd dc1 dc2 dmode] column_in
 
 * CONTROL LOGIC
-actrl [dclk drst dpd dc1 dc2]
-+ [dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dvalid dtrk dcnv dpin daz dlock dpda dfast]
+actrl [dclk drst dpd dc1 dc2 DPH7 DPH6 DPH5 DPH4 DPH3 DPH2 DPH1 DPH0 dmode]
++ [dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dvalid dtrk dcnv dpin daz dlock dpda dfast
++ dfrac2 dfrac1 dfrac0]
 + column_ctrl
 .model column_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/column_ctrl.vvp"] delay=300p
 
 * LOGIC OUTPUTS THROUGH KIT BUFFERS
-aout [dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dvalid dtrk dcnv dpin daz dlock dpda dfast]
-+ [lcode8 lcode7 lcode6 lcode5 lcode4 lcode3 lcode2 lcode1 lcode0 lvalid ltrk lcnv lpin laz llock lpda lfast]
+aout [dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dvalid dtrk dcnv dpin daz dlock dpda dfast
++ dfrac2 dfrac1 dfrac0]
++ [lcode8 lcode7 lcode6 lcode5 lcode4 lcode3 lcode2 lcode1 lcode0 lvalid ltrk lcnv lpin laz llock lpda lfast
++ lfrac2 lfrac1 lfrac0]
 + column_out
 xbo8 lcode8 VSS VSS VDDD VDDD CODE8 sky130_fd_sc_hd__buf_2
 xbo7 lcode7 VSS VSS VDDD VDDD CODE7 sky130_fd_sc_hd__buf_2
@@ -62,8 +68,37 @@ xbaz laz VSS VSS VDDD VDDD az sky130_fd_sc_hd__buf_2
 xblock llock VSS VSS VDDD VDDD lock sky130_fd_sc_hd__buf_2
 xbpda lpda VSS VSS VDDD VDDD pd_a sky130_fd_sc_hd__buf_2
 xbfast lfast VSS VSS VDDD VDDD fast sky130_fd_sc_hd__buf_2
+xbf2 lfrac2 VSS VSS VDDD VDDD FRAC2 sky130_fd_sc_hd__buf_2
+xbf1 lfrac1 VSS VSS VDDD VDDD FRAC1 sky130_fd_sc_hd__buf_2
+xbf0 lfrac0 VSS VSS VDDD VDDD FRAC0 sky130_fd_sc_hd__buf_2
 
 * Bridge delays are set to 10 ps because XSPICE's 1 ns default would shift every switch edge.
 .model column_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 .model column_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
 .ends column
+
+* PHASE INPUTS
+* The phase buffers sit outside column, so that a 12-bit bench can drive DPH7..DPH0 as digital
+* events instead. Through these buffers the phases' 16 edges a clock made a column run five times
+* slower. They are CLK's kit buffer, so the phases and CLK reach the logic through equal delays.
+.subckt column_phases PH7 PH6 PH5 PH4 PH3 PH2 PH1 PH0 DPH7 DPH6 DPH5 DPH4 DPH3 DPH2 DPH1 DPH0 VDDD VSS
+xb7 PH7 VSS VSS VDDD VDDD b7 sky130_fd_sc_hd__buf_2
+xb6 PH6 VSS VSS VDDD VDDD b6 sky130_fd_sc_hd__buf_2
+xb5 PH5 VSS VSS VDDD VDDD b5 sky130_fd_sc_hd__buf_2
+xb4 PH4 VSS VSS VDDD VDDD b4 sky130_fd_sc_hd__buf_2
+xb3 PH3 VSS VSS VDDD VDDD b3 sky130_fd_sc_hd__buf_2
+xb2 PH2 VSS VSS VDDD VDDD b2 sky130_fd_sc_hd__buf_2
+xb1 PH1 VSS VSS VDDD VDDD b1 sky130_fd_sc_hd__buf_2
+xb0 PH0 VSS VSS VDDD VDDD b0 sky130_fd_sc_hd__buf_2
+* each phase drives the D pins of two capture flops, 1.7 fF each, and about 10 um of wire
+cwb7 b7 VSS 5f
+cwb6 b6 VSS 5f
+cwb5 b5 VSS 5f
+cwb4 b4 VSS 5f
+cwb3 b3 VSS 5f
+cwb2 b2 VSS 5f
+cwb1 b1 VSS 5f
+cwb0 b0 VSS 5f
+abridge [b7 b6 b5 b4 b3 b2 b1 b0] [DPH7 DPH6 DPH5 DPH4 DPH3 DPH2 DPH1 DPH0] phase_in
+.model phase_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
+.ends column_phases

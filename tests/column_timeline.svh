@@ -31,12 +31,13 @@
   // EXPECTED OUTPUTS
   bit         exp_valid = 0;
   logic [8:0] exp_code = '0;
+  logic [2:0] exp_frac = '0;
   real        lock_at;       // lock edge of the last conversion, clocks from the hold
   logic       lock_c1;       // c1 at that edge
 
   task automatic expect_outputs(input string where, input bit p, input bit a, input bit t,
                                 input bit n, input bit l, input bit v, input logic [8:0] d,
-                                input bit pa, input bit f);
+                                input logic [2:0] fr, input bit pa, input bit f);
     check(pin === p, $sformatf("%s pin %b, expected %b", where, pin, p));
     check(az === a, $sformatf("%s az %b, expected %b", where, az, a));
     check(trk === t, $sformatf("%s trk %b, expected %b", where, trk, t));
@@ -44,6 +45,7 @@
     check(lock === l, $sformatf("%s lock %b, expected %b", where, lock, l));
     check(valid === v, $sformatf("%s valid %b, expected %b", where, valid, v));
     check(code === d, $sformatf("%s code %0d, expected %0d", where, code, d));
+    check(frac === fr, $sformatf("%s frac %0d, expected %0d", where, frac, fr));
     check(pd_a === pa, $sformatf("%s pd_a %b, expected %b", where, pd_a, pa));
     check(fast === f, $sformatf("%s fast %b, expected %b", where, fast, f));
   endtask
@@ -86,13 +88,17 @@
                      e < wake + T || (locked && r >= lock_at && r < 65.0),
                      r < 0.0 ? exp_valid : r >= 66.0,
                      r < 66.0 ? exp_code : code,
+                     r < 66.0 ? exp_frac : frac,
                      e < wake + 0.5 * T,
                      e < wake + 3.5 * T);
 
+      if (r >= 0.0)
+        exp_valid = 0;
       if (r >= 66.0) begin
         d = code;
         exp_valid = 1;
         exp_code = code;
+        exp_frac = frac;
         conversions++;
         running = 0;
       end else if (r + 0.5 >= stop) begin
@@ -106,7 +112,7 @@
     while ($realtime + T / 2.0 < finish) begin
       @(clk);
       #1;
-      expect_outputs("idle", 1, 1, 1, 0, pa, exp_valid, exp_code, pa, f);
+      expect_outputs("idle", 1, 1, 1, 0, pa, exp_valid, exp_code, exp_frac, pa, f);
     end
   endtask
 
@@ -132,9 +138,10 @@
     reset_bench();
     exp_valid = 0;
     exp_code = '0;
+    exp_frac = '0;
     repeat (3) @(posedge clk);
-    #1 check(sampling_state() && lock === 1'b1 && valid === 1'b0 && code === 9'd0 && pd_a === 1'b1
-             && fast === 1'b1, "state in reset");
+    #1 check(sampling_state() && lock === 1'b1 && valid === 1'b0 && code === 9'd0 && frac === 3'd0
+             && pd_a === 1'b1 && fast === 1'b1, "state in reset");
     @(negedge clk);
     rst_n = 1'b1;
     released = $realtime;
@@ -166,7 +173,7 @@
     follow(h, released, 1.0e9, d);
     expect_conversion(d, x);
     #0.5 pd = 1'b1;
-    #0.1 expect_outputs("PD after VALID", 1, 1, 1, 0, 1, 1, d, 1, 1);
+    #0.1 expect_outputs("PD after VALID", 1, 1, 1, 0, 1, 1, d, exp_frac, 1, 1);
     idle($realtime + 20.0 * T, 1, 1);
   endtask
 
@@ -201,7 +208,7 @@
     logic [8:0] d;
     start_and_stop(200.5, at, h);
     pd = 1'b1;
-    #0.1 expect_outputs("PD abort", 1, 1, 1, 0, 1, 0, 9'd0, 1, 1);
+    #0.1 expect_outputs("PD abort", 1, 1, 1, 0, 1, 0, exp_code, exp_frac, 1, 1);
     idle($realtime + 4.0 * T, 1, 1);
     @(negedge clk);
     pd = 1'b0;
@@ -216,7 +223,9 @@
     logic [8:0] d;
     start_and_stop(200.5, 20.3, h);
     rst_n = 1'b0;
-    #0.1 expect_outputs("RST_N abort", 1, 1, 1, 0, 1, 0, 9'd0, 1, 1);
+    #0.1 expect_outputs("RST_N abort", 1, 1, 1, 0, 1, 0, 9'd0, 3'd0, 1, 1);
+    exp_code = '0;
+    exp_frac = '0;
     idle($realtime + 5.0 * T, 1, 1);
     @(negedge clk);
     rst_n = 1'b1;
@@ -252,8 +261,8 @@
   int reset_unknowns = 0;
 
   task automatic run_reset_unknowns();
-    logic [17:0] outputs;
-    outputs = {code, valid, trk, cnv, pin, az, lock, pd_a, fast};
+    logic [20:0] outputs;
+    outputs = {code, frac, valid, trk, cnv, pin, az, lock, pd_a, fast};
     foreach (outputs[i]) begin
       checks++;
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)

@@ -8,6 +8,9 @@ module ctrl_tb;
   logic       clk, rst_n, pd, c1, c2;
   logic [8:0] code;
   logic       valid, trk, cnv, pin, az, lock, pd_a, fast;
+  logic [7:0] ph;
+  logic       mode12;
+  logic [2:0] frac;
 
   column_ctrl dut (.*);
 
@@ -207,7 +210,7 @@ module ctrl_tb;
     follow(h, released, -1.5, d);
     wait_until(h - 1.7 * T);
     pd = 1'b1;
-    #0.1 expect_outputs("PD before hold", 1, 1, 1, 0, 1, 1, first, 1, 1);
+    #0.1 expect_outputs("PD before hold", 1, 1, 1, 0, 1, 1, first, 3'd0, 1, 1);
     idle($realtime + 4.0 * T, 1, 1);
     @(negedge clk);
     pd = 1'b0;
@@ -273,9 +276,15 @@ module ctrl_tb;
     pd = 1'bx;
     c1 = 1'bx;
     c2 = 1'bx;
+    ph = 'x;
+    mode12 = 1'bx;
     #1 rst_n = 1'b0;
     #1 run_reset_unknowns();
     #1 pd = 1'b1;
+
+    // 9-bit mode only, with the phases held low
+    mode12 = 1'b0;
+    ph = '0;
 
     if ($value$plusargs("case=%s", selected))
       to_run.push_back(selected);

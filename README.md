@@ -7,6 +7,9 @@ counts a shared fine ramp down through that step. A second comparator, CMP2, wor
 half a step lower, so a coarse decision made late by comparator delay or offset is
 still converted correctly. The code is D = 32A - B, or 32A - 16 - B when CMP2 decides.
 The analog part is power-gated between row reads.
+With MODE12 high, a 3-bit time-to-digital converter on eight clock phases measures
+the deciding comparator's fall in eighths of a clock and extends the code to 12 bits,
+{CODE, FRAC}; with MODE12 low the column is the 9-bit column.
 
 The analog blocks are transistor-level SPICE on nfet_01v8, pfet_01v8 and
 cap_mim_m3_1. The control logic is synthesisable SystemVerilog for sky130_fd_sc_hd,
@@ -33,7 +36,9 @@ and runs in the transistor benches as RTL in ngspice's d_cosim with Icarus.
                   +------+--------------------------+------+
         CLK ----->|              column_ctrl               |----> CODE[8:0]
         PD  ----->|  lock flop, fine flops, counters,      |----> VALID
-        RST_N --->|  D = 32A - B, PD and reset sequencing  |
+        RST_N --->|  D = 32A - B, PD and reset sequencing, |----> FRAC[2:0]
+        PH[7:0] ->|  phase capture on each comparator's    |
+        MODE12 -->|  fall, D12 = 8 D + T                   |
                   +----------------------------------------+
 ```
 
@@ -47,7 +52,10 @@ and runs in the transistor benches as RTL in ngspice's d_cosim with Icarus.
 | CLK | in | 100 MHz |
 | PD | in | high powers the analog part down |
 | RST_N | in | logic reset, low active |
+| PH[7:0] | in | eight phases of CLK, PHk k x 1.25 ns behind CLK, for the 12-bit mode |
+| MODE12 | in | high selects the 12-bit code, taken at the start of each conversion |
 | CODE[8:0] | out | code, held while VALID is high |
+| FRAC[2:0] | out | lower three bits of the 12-bit code {CODE, FRAC}, 0 in 9-bit mode, held with CODE |
 | VALID | out | high from the end of a conversion to the next hold |
 | VDDA, VDDD, VSS | supply | 1.71 to 1.89 V |
 
@@ -165,7 +173,8 @@ every configuration in signoff/, the drawn cells first. Other targets:
 | `make plots` | writes the layout pictures with layout/plot.py, and the conversion and transfer plots with doc/plots.py from a waveform run and the model bench of the last `signoff run` |
 | `make crossings` | the shortest bench of each block at the six corner crossings, outside CI |
 | `make mismatch` | the convert bench at tt with five fixed mismatch seeds, outside CI |
-| `make top` | x = 506 to 511.75 in quarter-LSB steps on the extracted core and in the model, at tt, ss_cold and ff_hot, outside CI (about 45 minutes) |
+| `make top` | x = 506 to 511.75 in quarter-LSB steps on the extracted core and in the model, at tt, ss_cold and ff_hot, outside CI (about 20 minutes) |
+| `make offset` | the CMP1-CMP2 offset difference with 40 fixed seeds at tt, ss_cold and ff_hot, outside CI |
 | `make histogram` | a sine-wave code-density record of 65,536 conversions in the model at ss_cold and ff_hot, beside the model bench's ramp, outside CI |
 
 `JOBS=4` lets the last two run four ngspice processes at a time.
