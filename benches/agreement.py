@@ -139,9 +139,10 @@ def agreement12(folder):
 
 def sweep12(folder):
     schedules = [f"{name}12_{half}" for name in ("segment", "lock") for half in range(1, stimulus.HALVES + 1)]
-    # Two column runs at a time and the block runs one at a time, three ngspice runs in all.
+    # The four column runs at once, the longest chain of the sign-off run, and the block runs one at
+    # a time beside them.
     characterise.JOBS = 1
-    with ThreadPoolExecutor(1) as model_pool, ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(1) as model_pool, ThreadPoolExecutor(len(schedules)) as pool:
         model = model_pool.submit(model_codes, folder / "model", stimulus.LOCK12 + MODEL_LOCK12, True)
         runs = {schedule: pool.submit(transistor_codes12, folder / schedule, schedule) for schedule in schedules}
         converted = {schedule: run.result() for schedule, run in runs.items()}

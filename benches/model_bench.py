@@ -5,8 +5,9 @@ CMP1-CMP2 difference that the seeded slices give at this corner. range_error_lsb
 of the corrected edges of codes 1 and 511 from x = 1 and 511, which the project's row model_range holds
 to 1.5 LSB. model_memory_mb is the peak resident memory of the largest vvp sweep.
 
-The same three cases also sweep x = -1 to 513 in 12-bit mode. DNL12 and INL12 are the worst of the
-three, and fallback_lsb12 is the largest backward step of the 12-bit code at zero offset difference.
+At the corners where the model judges linearity the same three cases also sweep x = -1 to 513 in
+12-bit mode. DNL12 and INL12 are the worst of the three, and fallback_lsb12 is the largest backward
+step of the 12-bit code at zero offset difference.
 """
 
 import os
@@ -23,10 +24,15 @@ FIRST, LAST, STEP = -8.0, 520.0, 1.0 / 16.0
 FIRST12, LAST12, STEP12 = -1.0, 513.0, 1.0 / 64.0
 SIGMAS = {"minus": -3.0, "nominal": 0.0, "plus": 3.0}
 SWEEPS = 3                           # vvp processes at once
+CORNERS12 = ("ss_cold", "ff_hot")    # the 12-bit rows' corners
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    if "SIGNOFF_CORNER" not in os.environ:
+        print("model: SIGNOFF_CORNER is not set", file=sys.stderr)
+        return 1
+    wide = os.environ["SIGNOFF_CORNER"] in CORNERS12
     try:
         runs = characterise.block_runs(folder, seeds=characterise.SEEDS)
         values = characterise.parameters(runs)
@@ -45,7 +51,7 @@ def main():
             outputs12 = {name: pool.submit(characterise.convert_measured, image, path,
                                            folder / ("transfer12.txt" if name == "nominal" else f"transfer12_{name}.txt"),
                                            *sweep12)
-                         for name, path in cases.items()}
+                         for name, path in cases.items() if wide}
             outputs = {name: pool.submit(characterise.convert_measured, image, path,
                                          folder / ("transfer.txt" if name == "nominal" else f"transfer_{name}.txt"),
                                          *sweep)
@@ -61,7 +67,8 @@ def main():
         return 1
 
     linearity.write_table(folder / "linearity.txt", *results["nominal"][1:])
-    linearity12.write_table(folder / "linearity12.txt", *results12["nominal"][1:])
+    if wide:
+        linearity12.write_table(folder / "linearity12.txt", *results12["nominal"][1:])
 
     for name, (figures, _, _) in results.items():
         text = ", ".join(f"{key} {value:.3f}" for key, value in figures.items())
@@ -77,14 +84,17 @@ def main():
         "inl_min_lsb": min(figures["inl_min_lsb"] for figures, _, _ in results.values()),
         "range_error_lsb": max(abs(figures[end]) for figures, _, _ in results.values()
                                for end in ("range_low_lsb", "range_high_lsb")),
-        "dnl12_max_lsb": max(figures["dnl12_max_lsb"] for figures, _, _ in results12.values()),
-        "dnl12_min_lsb": min(figures["dnl12_min_lsb"] for figures, _, _ in results12.values()),
-        "inl12_max_lsb": max(figures["inl12_max_lsb"] for figures, _, _ in results12.values()),
-        "inl12_min_lsb": min(figures["inl12_min_lsb"] for figures, _, _ in results12.values()),
-        "fallback_lsb12": results12["nominal"][0]["fallback_lsb12"],
-        "fallback_minus_lsb12": results12["minus"][0]["fallback_lsb12"],
-        "fallback_plus_lsb12": results12["plus"][0]["fallback_lsb12"],
     }
+    if wide:
+        worst.update({
+            "dnl12_max_lsb": max(figures["dnl12_max_lsb"] for figures, _, _ in results12.values()),
+            "dnl12_min_lsb": min(figures["dnl12_min_lsb"] for figures, _, _ in results12.values()),
+            "inl12_max_lsb": max(figures["inl12_max_lsb"] for figures, _, _ in results12.values()),
+            "inl12_min_lsb": min(figures["inl12_min_lsb"] for figures, _, _ in results12.values()),
+            "fallback_lsb12": results12["nominal"][0]["fallback_lsb12"],
+            "fallback_minus_lsb12": results12["minus"][0]["fallback_lsb12"],
+            "fallback_plus_lsb12": results12["plus"][0]["fallback_lsb12"],
+        })
     for name, value in values.items():
         print(f"parameter {name} {value:.5g}", file=sys.stderr)
     print(f"offset_sigma_mv = {sigma:.4f}")

@@ -6,7 +6,8 @@ column phase buffers, eight phases of CLK through 200 ohm, skew and edges
 .csparam vhigh={0.9*vddd}
 
 * SUPPLY
-vddd vddd 0 {vddd}
+* The buffers sit on VDDD, which every corner sets equal to its supply
+vddd vddd 0 {vdd}
 
 * CLK AND PHASES
 * PHk is CLK delayed by k eighths of a clock, each through 200 ohm with 200 ps edges.

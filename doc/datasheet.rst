@@ -106,6 +106,20 @@ Ports
      - digital in
      - low resets
      - sky130_fd_sc_hd__buf_2 into column_ctrl, asynchronous
+   * - PH7..PH0
+     - digital in
+     - 0 to VDDD
+     - eight phases of CLK, PHk k x 1.25 ns behind CLK, each through sky130_fd_sc_hd__buf_2 into the
+       capture flops of column_ctrl (12-bit mode)
+   * - MODE12
+     - digital in
+     - high selects 12 bits
+     - sky130_fd_sc_hd__buf_2 into column_ctrl, taken at the start of each conversion
+   * - FRAC2..FRAC0
+     - digital out
+     - 0 to VDDD
+     - driven by sky130_fd_sc_hd__buf_2, the lower bits of the 12-bit code, 0 in 9-bit mode, held
+       with CODE
    * - CODE8..CODE0
      - digital out
      - 0 to VDDD
@@ -212,7 +226,10 @@ Every figure assumes the testbench's sources and loads:
 - IBIAS as 5 uA with 10 Mohm in parallel, fed from its own supply so that VDDA's current excludes
   it.
 - CLK, PD and RST_N through 200 ohm with 200 ps edges.
-- CODE8..CODE0 and VALID each loaded by a sky130_fd_sc_hd__inv_1.
+- CODE8..CODE0, FRAC2..FRAC0 and VALID each loaded by a sky130_fd_sc_hd__inv_1.
+- MODE12 through 200 ohm, low in the 9-bit benches and high in the 12-bit ones. PH7..PH0 feed only
+  the logic, and the column benches drive them as digital sources into the co-simulated logic, held
+  low in 9-bit mode (see 12-bit mode).
 
 Results
 -------
@@ -323,8 +340,8 @@ Special cases
 - Just below 0.8 V, CMP1 must decide at 1 to 2 mV within about two clocks of the last staircase
   step, and no later lock covers a slow decision, while the fine ramp takes the overdrive down. In
   the model bench code 510 is 0.5, 0.25 and 0.375 LSB wide at tt, ss_cold and ff_hot. ``make top``
-  has not been run on the present comparator; with the earlier one (2026-12-23) the transistors
-  read 511 from x = 508.25 at tt, 508.5 at ss_cold and 507.75 at ff_hot.
+  (commit 06903dd, 2026-12-24) gives it 0.75 LSB on the transistors at every corner, which then
+  read 511 from x = 510.25 at tt, 509.5 at ss_cold and 510.5 at ff_hot.
 - An input below 0.2 V gives 0, because neither comparator falls.
 - PD or RST_N during a conversion aborts it at once and returns column_ctrl to the sampling state.
   VALID, which fell at the hold, stays low. PD leaves CODE as it was, and RST_N clears it. The next
@@ -337,6 +354,83 @@ Special cases
 The self-checking Icarus testbench of column_ctrl holds each of these (cases range, pd_h5, pd_h40,
 rst_conv, gated, pd_decision and pd_glitch of ``python3 -m pytest tests/test_ctrl.py``, which passed
 on 2026-12-23 with its one listed miss). They have not been run on the transistors.
+
+12-bit mode
+-----------
+
+With MODE12 high the column also measures where, inside a fine clock, the deciding comparator fell,
+and the code grows to 12 bits. Eight phases of CLK, PH0 to PH7, come from outside the column like
+the ramps, PHk k x 1.25 ns behind CLK with 50% duty. The fall of each comparator, after the same kit
+buffer that feeds its fine flop, clocks eight capture flops on the phases. T is the number of whole
+eighths of a clock from the fall to the first fine sample that sees it low, and
+
+   D12 = 8 D + T,   CODE12 = {CODE[8:0], FRAC[2:0]}.
+
+The deciding comparator is the one whose count gives D: CMP1 when it falls within the fine samples,
+otherwise CMP2. FRAC is 0 when the code clamps to 0 and 7 when it clamps to 511. MODE12 is taken at
+the start of each conversion, and with it low FRAC is 0 and CODE is the 9-bit code.
+
+Four phases are high at any instant, so the captured word is a rotating code. The encoder takes the
+phase PHm that is high while PHm+1 is low (indices modulo 8), the newest to rise before the fall,
+and T = 7 - m. At a phase edge two capture flops can be metastable together, which moves T by 1 at
+most.
+
+The fine flops sample on CLK after its buffer, and the capture flops see the phases at their pins,
+so the two time bases can be a few hundred ps apart. A second flop on each comparator therefore
+samples on the falling CLK edge. A fall in mid-clock (m from 2 to 5) takes its count from the
+rising-edge flop, any other from the falling-edge flop, plus one when m is 0 or 1. Each flop then
+decides only falls at least 2.5 ns from its own edge, which tolerates about 2 ns of skew between
+PH0 and CLK. The phase word of the counted fall is copied into the CLK domain on the falling edge
+that counts it, at least 5 ns after the fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Timing
+   * - PHk
+     - CLK delayed by k x 1.25 ns, 50% duty; the benches drive 200 ohm with 200 ps edges
+   * - skew among the eight buffered phases
+     - budget 0.1 LSB12 (125 ps), {skew} ps over the 16 edges (phases)
+   * - PH0 against CLK
+     - within 2 ns either way (logic bench at -1, 0 and +1 ns)
+   * - MODE12
+     - set up before the falling CLK edge that starts a conversion, 3 clocks before the hold
+   * - FRAC
+     - with CODE, at the end of the conversion
+
+An LSB12 is 146 uV, or 1.25 ns on the fine ramp. The transistor benches drive the phases as
+digital sources into the co-simulated logic, because eight analog sources made a conversion about
+five times slower (385 s against 76 s for a three-conversion run at tt). The column's phase buffers
+are shown in the bench ``phases`` of their own, with the eight phases through 200 ohm and 200 ps
+edges into sky130_fd_sc_hd__buf_2.
+
+Where the lock moves from A to A + 1, the code passes from CMP1 after lock A to CMP2 after lock
+A + 1. Since the fine ramp reaches X with a gain g a little below 1, the 12-bit code falls back there
+by 8 times the boundary step plus 8 times the CMP1-CMP2 offset difference. Everywhere else the
+code is monotonic. The fall-back needs two corrections that are not part of this column, a
+constant for the CMP2 path from conversions in which both comparators fall in the fine window, and
+a measurement of the fine-range gain. Until then the fall-back sets the 12-bit DNL.
+
+.. csv-table::
+   :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot", "Netlist"
+   :widths: 34, 18, 9, 9, 9, 21
+
+{rows}
+
+The model figures come from the model bench's 12-bit sweeps, x = -1 to 513 in steps of 1/64 LSB at
+minus, zero and plus three sigma of the offset difference, with the 9-bit sweeps' parameter files
+and two-point correction. DNL12 is taken over codes 8 to 4087 and INL12 over the transitions into
+codes 8 to 4088. A code's transition is where the sweep first reaches it, so a backward step widens
+the code below it. The most negative DNL12 and INL12 come from the top of the range, where code 510
+is thin in the model and its upper 12-bit codes are never given.
+
+The noise is an estimate from .noise, since ngspice's devices make no noise in a transient: the
+comparator's noise referred to X, as time on the fine ramp (slope 0.117 mV/ns), as LSB12 rms and
+as the effective number of bits that it leaves against a 12-bit quantizer. It is temporal and adds
+to the DNL12 above, which is systematic. The lock change on the transistors lies about 3 LSB
+below the model's (row T6 of the design review): the fall-back has the same size there, at another
+input.
 
 Layout
 ------

@@ -388,3 +388,60 @@ says so, and its row is in ``signoff/pending``.
        ff_hot"). Listed in ``signoff/pending``.
      - Offset bench in CI (figures in the README); ``make offset``, 40 fixed seeds on the extracted
        cell: 0.101, 0.103 and 0.158 mV at tt, ss_cold and ff_hot (commit 06903dd, 2026-12-24).
+   * - T1
+     - high
+     - 12-bit mode, counting ones. The phases are 50% duty, so four are high at any instant, and a
+       fall 3 ns after a sample edge and one 8 ns after it give the same count of ones.
+     - The encoder finds PHm high with PHm+1 low and gives T = 7 - m. Two capture flops can be
+       metastable together (PHm and PHm-4), which moves T by 1 at most.
+     - Logic bench, cases ``fall_sweep`` and ``window_end``: the deciding fall swept in 10 ps steps
+       over 11 ns across a fine sample edge, for CMP1 and CMP2. 0 failures, no two neighbouring
+       steps more than 1 LSB12 apart, all eight FRAC values seen; a ones-count encoder in a copy
+       failed 1,321 checks. CI figures in the README.
+   * - T2
+     - high
+     - Two time bases. The fine flops sample on CLK after its buffer and tree, the capture flops on
+       the phases at their pins, so a fall a few hundred ps from a sample edge is counted on one side
+       and placed by the phases on the other: 8 LSB12 off.
+     - A second flop on each comparator samples on the falling CLK edge. A mid-clock fall (m = 2 to
+       5) keeps the rising-edge count, any other takes the falling-edge count, plus one for m = 0
+       and 1. Each flop decides only falls 2.5 ns or more from its own edge.
+     - Logic bench with PH at -1, 0 and +1 ns against CLK: 0 failures; counting on the rising edge
+       alone failed 408 checks in a copy, all 8 LSB12 high. Bench ``phases``: the buffered phases'
+       16 edges within 26 to 53 ps of their ideal times (row ``phase_skew``, 125 ps). Planted fault
+       ``ctrl_tdc_no_plus_one`` (the m = 0, 1 correction dropped) fails ``logic_bench``.
+   * - T3
+     - medium
+     - The lock change. Where the lock moves from A to A + 1 the code passes from CMP1 to CMP2 at
+       the next lock, and the 12-bit code falls back by 8 times the boundary step, which a CMP2
+       constant cannot remove. A monotonic sweep placed over that input would fail by design.
+     - The fall-back is held, not removed, until a calibration exists: row ``fallback12`` at 2.64
+       LSB12 (8 times the boundary step's limit) on the model. The transistor sweep inside a
+       segment must be monotonic, and the one across the lock change prints its fall-back.
+     - Model bench, 12-bit sweep: fall-back 1, 2 and 2 LSB12 at ss_cold, tt and ff_hot. Bench
+       ``sweep12`` at tt on the extracted core: 0 LSB12 inside segment 4 (row
+       ``segment12_monotonic``), 1 LSB12 at the lock change on the transistors. CI figures in the
+       README.
+   * - T4
+     - low
+     - The calibration pairs. At x = 310 (lock at 10) CMP2 never falls, at x = 295 both do, so the
+       pairs for a CMP2 constant come from the lower half of a segment.
+     - The text of the plan was corrected. No calibration is built.
+     - None yet; the calibration is later work.
+   * - T5
+     - low
+     - The handover budget used the model's seeded sigma where the offset bench gives 0.100 to
+       0.189 mV, 2.0 to 3.9 LSB12 at three sigma.
+     - Budget corrected.
+     - Offset bench, and the model's fall-back at plus and minus three sigma of its seeded
+       difference: 2 to 5 LSB12, printed with ``fallback12``; ``agreement12`` 1 to 2 LSB12 at the 8
+       DC inputs against 8 LSB12.
+   * - T6
+     - medium
+     - The 12-bit sweep across a lock change found the lock moving from step 5 to 6 near x = 152.8 on
+       the transistors and near x = 155.8 in the model at tt. X1's last few mV after a staircase step
+       settle with a time constant near 5 ns, which the model's single 2.08 ns lacks.
+     - None yet: the model needs a second time constant on X1. 9-bit codes are unaffected, because
+       CMP2 gives the same code at either lock. Listed in ``signoff/pending``.
+     - Bench ``sweep12``; a copy of the waveform deck at x = 152.875 (design failure note "Lock change
+       below the model's").
