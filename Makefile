@@ -58,9 +58,14 @@ flow:
 # Every configuration in signoff/: the drawn cells first, then the column.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# pytest runs beside the sign-off runs, on one core, and its log follows theirs.
 test: all
-	$(PYTHON) -m pytest -q tests
-	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do signoff run $$config || exit 1; done
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
+		signoff run $$config || { status=1; break; }; \
+	done; \
+	wait $$tests || status=1; \
+	echo "pytest:"; cat build/pytest.log; exit $${status:-0}
 
 clean:
 	rm -rf build

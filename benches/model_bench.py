@@ -23,7 +23,7 @@ from model import characterise  # noqa: E402
 FIRST, LAST, STEP = -8.0, 520.0, 1.0 / 16.0
 FIRST12, LAST12, STEP12 = -1.0, 513.0, 1.0 / 64.0
 SIGMAS = {"minus": -3.0, "nominal": 0.0, "plus": 3.0}
-SWEEPS = 3                           # vvp processes at once
+SWEEPS = 6                           # vvp processes at once
 CORNERS12 = ("ss_cold", "ff_hot")    # the 12-bit rows' corners
 
 

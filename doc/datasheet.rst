@@ -391,13 +391,21 @@ that counts it, at least 5 ns after the fall.
    * - PHk
      - CLK delayed by k x 1.25 ns, 50% duty; the benches drive 200 ohm with 200 ps edges
    * - skew among the eight buffered phases
-     - budget 0.1 LSB12 (125 ps), {skew} ps over the 16 edges (phases)
+     - budget 0.1 LSB12 (125 ps), 26 to 53 ps over the 16 edges (phases)
    * - PH0 against CLK
      - within 2 ns either way (logic bench at -1, 0 and +1 ns)
    * - MODE12
      - set up before the falling CLK edge that starts a conversion, 3 clocks before the hold
    * - FRAC
      - with CODE, at the end of the conversion
+
+The logic bench converts in both modes around the model. In 12-bit mode it sweeps the deciding
+fall across a fine sample edge in 10 ps steps, for CMP1 and for CMP2, with PH0 1 ns ahead of CLK,
+in phase and 1 ns behind, and checks every code against its own decode of the fall time against
+PH0's edges, and neighbouring steps to within 1 LSB12. It also changes MODE12 between conversions,
+raises PD and RST_N inside a 12-bit conversion, and checks that every phase word is read at least
+5 ns after its fall. In the flow the capture flops are a clock domain of their own, clocked by the
+comparator outputs, and their paths into the CLK domain are timed against 5 ns.
 
 An LSB12 is 146 uV, or 1.25 ns on the fine ramp. The transistor benches drive the phases as
 digital sources into the co-simulated logic, because eight analog sources made a conversion about
@@ -416,7 +424,18 @@ a measurement of the fine-range gain. Until then the fall-back sets the 12-bit D
    :header: "Figure", "Limit", "tt", "ss_cold", "ff_hot", "Netlist"
    :widths: 34, 18, 9, 9, 9, 21
 
-{rows}
+   "Backward step of the 12-bit code, 16 inputs an eighth of an LSB apart inside segment 4, LSB12 (sweep12)", "0 (project)", "0", "", "", "extracted core"
+   "Fall-back of the 12-bit code across the lock change from step 5 to 6, LSB12 (sweep12)", "printed", "1", "", "", "extracted core"
+   "Model 12-bit codes against transistor 12-bit codes at the 8 DC inputs, LSB12 (agreement12)", "at most 8 (project)", "2", "2", "1", "model and extracted core"
+   "Fall-back of the 12-bit code at zero offset difference, LSB12 (model)", "at most 2.64 (project)", "", "1", "2", "model, extracted core"
+   "Fall-back at minus and plus three sigma of the offset difference, LSB12 (model)", "printed", "", "3, 2", "5, 3", "model, extracted core"
+   "DNL12 at zero offset difference, LSB12 (model)", "printed", "", "1.13, -1.00", "1.75, -1.00", "model, extracted core"
+   "DNL12, worst of three offset cases, LSB12 (model)", "within 0.8 (stretch)", "", "3.13, -1.00 (unmet)", "4.88, -1.00 (unmet)", "model, extracted core"
+   "INL12, worst of three offset cases, LSB12 (model)", "printed", "", "2.45, -6.78", "3.57, -6.51", "model, extracted core"
+   "Skew of the 16 buffered phase edges against their ideal times, ps (phases)", "at most 125 (project)", "35.5", "53.4", "26.4", "kit buffers"
+   "Comparator noise referred to X as time on the fine ramp, ns rms (noise, .noise estimate)", "printed", "2.33", "1.91", "2.99", "extracted cmp"
+   "The same noise in LSB12 rms (noise, .noise estimate)", "printed", "1.86", "1.53", "2.39", "extracted cmp"
+   "Effective number of bits that the noise leaves in 12-bit mode (noise, .noise estimate)", "printed", "9.29", "9.57", "8.94", "extracted cmp"
 
 The model figures come from the model bench's 12-bit sweeps, x = -1 to 513 in steps of 1/64 LSB at
 minus, zero and plus three sigma of the offset difference, with the 9-bit sweeps' parameter files

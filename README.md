@@ -145,8 +145,8 @@ bottom-plate switches with one finger instead of two (model_range), and the CMP2
 
 ![cmp](doc/cmp.png)
 
-`bash .ci/run` on a clean clone with an empty HOME, in a folder whose name has capitals (pytest,
-then `signoff run` on the three configurations), took 16 min 7 s of wall time on 8 cores on
+`bash .ci/run` on a clean clone with an empty HOME, in a folder whose name has capitals (pytest
+beside `signoff run` on the three configurations), took 16 min 7 s of wall time on 8 cores on
 2026-12-24 (commit d43b191): 155 tests passed with one expected failure, rampnet and cmp ended
 SIGNOFF PASS, and the column SIGNOFF OPEN with only its listed rows open. The same steps took 38 min
 on commit 0771192, with the comparator before it; the cause of the difference has not been
@@ -177,7 +177,7 @@ every configuration in signoff/, the drawn cells first. Other targets:
 | `make offset` | the CMP1-CMP2 offset difference with 40 fixed seeds at tt, ss_cold and ff_hot, outside CI |
 | `make histogram` | a sine-wave code-density record of 65,536 conversions in the model at ss_cold and ff_hot, beside the model bench's ramp, outside CI |
 
-`JOBS=4` lets the last two run four ngspice processes at a time.
+`JOBS=4` lets `make crossings`, `make mismatch` and `make offset` run four ngspice processes at a time.
 
 ## Tools
 
