@@ -235,8 +235,9 @@ Results
 -------
 
 The figures come from ``signoff run signoff/rajramp_column.toml`` in the clean-clone CI run of
-2026-12-24 on commit d43b191, and the bench that made each is named in parentheses. Two project
-rows are unmet and listed in ``signoff/pending``: the lock excursion of X1 and X2. In every column
+2026-12-24 on commit 96c6cd0, and the bench that made each is named in parentheses. Two project
+rows are unmet and listed in ``signoff/pending``: the lock excursion of X1 and X2. The list also
+holds the offset margin at ff_hot over 40 seeds and the model's lock change (see 12-bit mode). In every column
 bench column_ctrl runs as its RTL in ngspice's d_cosim with Icarus, behind the kit buffers.
 Extracted core means rampnet and both comparators extracted from their layouts (capacitance only), with sh, bias and the
 wires between blocks as schematics with estimated loads. signoff's own table marks every row of this
@@ -284,14 +285,15 @@ ss_cold, at the top of the range (see Special cases).
    "Most negative INL, LSB (model)", "at least -1.5", "", "-0.76", "-0.88", "model, extracted core"
    "Largest INL, LSB (model)", "at most 1.5", "", "0.39", "0.39", "model, extracted core"
    "Corrected edges of codes 1 and 511 from x = 1 and 511, LSB (model)", "at most 1.5 (project)", "", "1.02", "1.01", "model, extracted core"
-   "Peak memory of the model's largest sweep, MB (model)", "at most 500 (project)", "", "11.2", "11.2", "model"
+   "Peak memory of the model's largest sweep, MB (model)", "at most 500 (project)", "", "11.5", "11.5", "model"
    "Model codes against transistor codes at the 8 DC inputs, LSB (agreement)", "at most 1", "1", "1", "1", "model and extracted core"
    "Model codes against transistor codes at x = 508.25, 509.25 and 510.25, LSB (agreement)", "at most 1 (project)", "0", "1", "0", "model and extracted core"
    "Failed checks of the logic bench around the model (logic)", "0", "0", "", "", "model, RTL in Icarus"
    "Outputs unknown after reset in Icarus (logic)", "0", "0", "", "", "RTL"
    "Routing and DRC violations of column_ctrl (flow)", "0", "0", "", "", "routed column_ctrl"
-   "Worst setup slack at the slow and fast corners with 5% derate, ns (flow)", "at least 0", "0.464", "", "", "routed column_ctrl"
-   "Worst hold slack at the slow and fast corners with 5% derate, ns (flow)", "at least 0", "0.156", "", "", "routed column_ctrl"
+   "Worst setup slack at the slow and fast corners with 5% derate, ns (flow)", "at least 0", "0.338", "", "", "routed column_ctrl"
+   "Worst hold slack at the slow and fast corners with 5% derate, ns (flow)", "at least 0", "0.170", "", "", "routed column_ctrl"
+
 The logic and flow rows run once, in the tt column. Icarus has no process corner, and the flow
 takes the slow and fast Liberty itself.
 
@@ -436,6 +438,14 @@ a measurement of the fine-range gain. Until then the fall-back sets the 12-bit D
    "Comparator noise referred to X as time on the fine ramp, ns rms (noise, .noise estimate)", "printed", "2.33", "1.91", "2.99", "extracted cmp"
    "The same noise in LSB12 rms (noise, .noise estimate)", "printed", "1.86", "1.53", "2.39", "extracted cmp"
    "Effective number of bits that the noise leaves in 12-bit mode (noise, .noise estimate)", "printed", "9.29", "9.57", "8.94", "extracted cmp"
+
+.. image:: transfer12.png
+   :alt: 12-bit code of the model across a lock change, DNL12 and INL12 at ss_cold and ff_hot
+
+The picture shows the model's 12-bit code across the lock change from step 5 to 6 (the fall-back
+of 1 LSB12 at ss_cold and 2 LSB12 at ff_hot), and DNL12 and INL12 against the code, at nominal
+offsets. INL12 falls by about 1.5 LSB12 across each segment, the fine-range gain, and jumps back
+at each lock change. ``make plots`` draws it from the model bench of the sign-off run named above.
 
 The model figures come from the model bench's 12-bit sweeps, x = -1 to 513 in steps of 1/64 LSB at
 minus, zero and plus three sigma of the offset difference, with the 9-bit sweeps' parameter files

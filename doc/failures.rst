@@ -505,3 +505,24 @@ not matter, because CMP2 gives the same code at either lock. In 12 bits it moves
 the code by about 3 LSB, and its size is the same (1 LSB12 on the transistors, 1 LSB12 in the
 model at its own change). The model needs a second, slower time constant on X1, fitted from the
 slice run, and the case stays in ``signoff/pending`` until it has one.
+
+Half-clock path into the 12-bit code
+------------------------------------
+
+The first 12-bit logic read the falling-edge samples on the rising edge, and the counts that they
+set fed the code flops, which load on the falling edge, through the 12-bit arithmetic. That path
+had half a clock, and the flow measured -3.64 ns of setup slack at the slow corner before
+placement. The counts are now kept on the falling edge, and the code takes the last falling sample,
+read on the edge that loads it, directly. Every path into CODE and FRAC has a whole clock, and the
+routed slack is 0.338 ns (setup) and 0.170 ns (hold) at the worse corner.
+
+Phase sources in the column benches
+-----------------------------------
+
+Eight phase sources through 200 ohm with 200 ps edges put 16 breakpoints a clock into the
+transient. A run of three 12-bit conversions at tt took 385 s of wall time with them, 116 s with
+the phases as digital sources into the co-simulated logic and 76 s with the phases held. The
+12-bit benches therefore drive the phases digitally, and the bench ``phases`` shows the column's
+phase buffers. Holding the phases low through the buffers in the 9-bit benches still slowed them
+by about a fifth, with the sign-off run at 35 minutes, so those benches hold the phases as digital
+lows too.

@@ -5,6 +5,8 @@ from the waveform.txt that benches/waveform.sp writes in its run folder, made by
 signoff sim crossings/waveform.toml waveform --corner tt --out build/waveform.
 transfer.png shows the model's transfer curve, DNL and INL at ss_cold and ff_hot. It is read from the
 transfer.txt and linearity.txt that the model bench writes in its run folder of each corner.
+transfer12.png shows the model's 12-bit code across the lock change near x = 155.5, and its DNL12 and
+INL12, from transfer12.txt and linearity12.txt of the same folders.
 
 matplotlib is not installed with the project's tools, so the plots are drawn as shapes with klayout.db
 and rendered by klayout.lay, as the layout pictures are.
@@ -262,15 +264,52 @@ def transfer(folder, target):
     figure.save(target)
 
 
+def transfer12(folder, target):
+    data = {}
+    for corner in CORNERS:
+        xs, codes, fracs = read_table(folder / corner / "transfer12.txt", 3)
+        data[corner] = ([(x, 8 * code + frac) for x, code, frac in zip(xs, codes, fracs) if 154 <= x <= 157.5],
+                        read_table(folder / corner / "linearity12.txt", 3))
+    colours = dict(zip(CORNERS, [BLUE, RED]))
+
+    figure = Figure(900, 820)
+    left, right = 120, 870
+
+    # LOCK CHANGE
+    low = min(code for points, _ in data.values() for _, code in points)
+    high = max(code for points, _ in data.values() for _, code in points)
+    curve = Axes(figure, db.DBox(left, 540, right, 770), (154, 157.5), (8 * math.floor(low / 8), 8 * math.ceil(high / 8)),
+                 "x (LSB)", "CODE12", legend="left")
+    for corner, (points, _) in data.items():
+        curve.line([x for x, _ in points], [code for _, code in points], colours[corner], corner, 1)
+
+    # DNL12 AND INL12
+    dnl_peak = max(max(abs(value) for value in lines[1]) for _, lines in data.values())
+    inl_peak = max(max(abs(value) for value in lines[2]) for _, lines in data.values())
+    dnl_range = max(1.0, math.ceil(dnl_peak * 1.2))
+    inl_range = max(2.0, math.ceil(inl_peak * 1.2))
+    dnl = Axes(figure, db.DBox(left, 320, right, 480), (0, 4096), (-dnl_range, dnl_range), ylabel="DNL12 (LSB12)")
+    inl = Axes(figure, db.DBox(left, 90, right, 250), (0, 4096), (-inl_range, inl_range), "CODE12", "INL12 (LSB12)")
+    for corner, (_, (codes, dnls, inls)) in data.items():
+        dnl.line(codes, dnls, colours[corner], width=1)
+        inl.line(codes, inls, colours[corner], width=1)
+    for sign in (1, -1):
+        dnl.line([0, 4096], [sign * 0.8] * 2, GREY, None, 1)
+
+    figure.text("model, 12-bit mode, nominal offsets", left, 798)
+    figure.save(target)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("plots", nargs="*", help="conversion, transfer or both (default)")
+    parser.add_argument("plots", nargs="*", help="conversion, transfer, transfer12, or all (default)")
     parser.add_argument("--waveform", type=Path, default=WAVEFORM, help="run folder of the waveform bench")
     parser.add_argument("--model", type=Path, default=MODEL, help="folder of the model bench's corner folders")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
     plots = {"conversion": lambda: conversion(args.waveform, args.out / "conversion.png"),
-             "transfer": lambda: transfer(args.model, args.out / "transfer.png")}
+             "transfer": lambda: transfer(args.model, args.out / "transfer.png"),
+             "transfer12": lambda: transfer12(args.model, args.out / "transfer12.png")}
     for name in args.plots or plots:
         if name not in plots:
             parser.error(f"no plot called {name}")

@@ -62,7 +62,7 @@ and runs in the transistor benches as RTL in ngspice's d_cosim with Icarus.
 ## Results
 
 Figures come from `signoff run signoff/rajramp_column.toml` in the clean-clone CI run of
-2026-12-24 on commit d43b191, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C) and
+2026-12-24 on commit 96c6cd0, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C) and
 ff_hot (ff, 1.89 V, 85 C). The core, rampnet and both comparators, is drawn, and its extracted
 netlist (capacitance only) is simulated in every bench that uses it. sh and bias are schematics with
 estimated wire loads, and so are the wires between blocks. The worst corner is given. The datasheet
@@ -86,9 +86,10 @@ estimated wire loads, and so are the wires between blocks. The worst corner is g
 | Failed checks of the logic bench around the model (logic) | 0 | 0 | | RTL and model in Icarus |
 | Outputs unknown after reset (logic) | 0 | 0 | | RTL in Icarus |
 | Routing and DRC violations of column_ctrl (flow) | 0 | 0 | | routed column_ctrl |
-| Setup and hold slack at slow and fast corners, 5% derate (flow) | at least 0 ns | 0.464 ns, 0.156 ns | | routed column_ctrl |
+| Setup and hold slack at slow and fast corners, 5% derate (flow) | at least 0 ns | 0.338 ns, 0.170 ns | | routed column_ctrl |
 | Comparator input-referred noise, .noise estimate (noise, stretch) | at most 400 uV | 321 uV | ff_hot | extracted cmp |
 | DNL (model, stretch) | within 0.5 LSB | **0.63 and -0.75 LSB, unmet** | ff_hot, ss_cold | model |
+| DNL12 in 12-bit mode (model, stretch) | within 0.8 LSB12 | **4.88 and -1.00 LSB12, unmet** | ff_hot | model |
 
 The model rows come from model/column_model.sv with column_ctrl's RTL in Icarus. Its parameters are
 taken from block runs on the extracted core at the same corner, and it converts x = -8 to 520 in
@@ -101,6 +102,11 @@ of X's dip from a decision still under way (design failure notes, "Model too kin
 range"). With the comparator's clamp on its second stage (design failure notes, "Comparator with a
 clamp and an auto-zeroed third stage") code 510 keeps 0.25 LSB at ss_cold and 0.375 LSB at ff_hot,
 so the most negative DNL is met with little margin at ss_cold and misses the 0.5 LSB stretch.
+
+In 12-bit mode the model converts x = -1 to 513 in steps of 1/64 LSB at ss_cold and ff_hot, with
+the same three offset cases. The code falls back by 1 to 2 LSB12 where the lock moves from one step
+to the next, by 8 times the boundary step, and is monotonic elsewhere. The section 12-bit mode of
+the datasheet gives the transistor sweeps, the noise estimate and the model's DNL12 and INL12.
 
 `signoff run` notes several rows as "met on the schematic". The cells file of each bench in the
 same run holds rampnet and cmp as extracted by Magic, which is what the tables say.
@@ -122,41 +128,53 @@ The project's own rows hold the budgets that the rows above rest on:
 | CMP1-CMP2 offset difference at every corner, 20 seeds (offset) | at most 0.18 mV | 0.161 mV | ff_hot | extracted core |
 | Corrected edges of codes 1 and 511 against x = 1 and 511 (model) | at most 1.5 LSB | 1.02 LSB | ss_cold | model |
 | Model codes against transistor codes at x = 508.25, 509.25, 510.25 (agreement) | at most 1 LSB | 1 LSB | ss_cold | model, extracted core |
-| Peak memory of the model's largest sweep (model) | at most 500 MB | 11.2 MB | ss_cold, ff_hot | model |
+| Peak memory of the model's largest sweep (model) | at most 500 MB | 11.5 MB | ss_cold, ff_hot | model |
+| 12-bit code against the model at the 8 DC inputs (agreement12) | at most 8 LSB12 | 2 LSB12 | tt, ss_cold | model, extracted core |
+| Backward step of the 12-bit code inside segment 4 (sweep12) | 0 LSB12 at tt | 0 LSB12 | tt | extracted core |
+| Fall-back of the 12-bit code at zero offset difference (model) | at most 2.64 LSB12 | 2 LSB12 | ff_hot | model |
+| Skew of the eight buffered phases (phases) | at most 125 ps | 53.4 ps | ss_cold | kit buffers |
 
-Two rows are unmet and stand in `signoff/pending` with their figures; the column ends SIGNOFF OPEN:
+Two rows are unmet and stand in `signoff/pending` with their figures, beside three listed items
+that no CI row holds; the column ends SIGNOFF OPEN:
 
 - The lock excursion of X1 and X2 (3 mV): 1 pF on each bottom plate cut X1's dip from up to 18.5 mV
   to about 3 mV and its area, which is what a pending decision loses, from up to 34 to 3.7 mV ns,
   but S5's and S6's forming channels still lift the plates by up to 5.3 mV. Eight attempts are
   recorded in the design failure notes.
+- The offset margin at ff_hot: over 40 seeds (`make offset`) the offset difference is 0.158 mV sigma,
+  against the 0.14 mV that would hold the 0.18 mV row for any draw of 20 seeds.
+- The model's lock change: at tt the model moves the lock from step 5 to 6 about 3 LSB above the
+  transistors, because its X1 lacks a slow tail of the staircase settling. The 9-bit codes are
+  unaffected, and the 12-bit fall-back lands at another input with the same size.
+- The Icarus test of column_ctrl with a zero-delay comparator (a listed miss).
 
 The runs at the corner crossings and with mismatch, outside CI, are in the note "Corner crossings
 and mismatch".
 
 The drawn cells each have a configuration of their own, signoff/rampnet.toml and signoff/cmp.toml,
 which check DRC in KLayout's deck and Magic's full rules, LVS with Magic and Netgen, and one row on
-the extracted cell (lock_shift and az_stability). Both end SIGNOFF PASS. Four faults are planted and
+the extracted cell (lock_shift and az_stability). Both end SIGNOFF PASS. Five faults are planted and
 caught: a C1 unit wired to X2 (LVS) and undersized lock dummies (lock_shift) in rampnet,
-bottom-plate switches with one finger instead of two (model_range), and the CMP2 code without its
-16-count correction (logic bench).
+bottom-plate switches with one finger instead of two (model_range), the CMP2 code without its
+16-count correction, and the 12-bit count without its plus one for a fall just after a rising
+edge (both logic bench).
 
 ![rampnet](doc/rampnet.png)
 
 ![cmp](doc/cmp.png)
 
 `bash .ci/run` on a clean clone with an empty HOME, in a folder whose name has capitals (pytest
-beside `signoff run` on the three configurations), took 16 min 7 s of wall time on 8 cores on
-2026-12-24 (commit d43b191): 155 tests passed with one expected failure, rampnet and cmp ended
-SIGNOFF PASS, and the column SIGNOFF OPEN with only its listed rows open. The same steps took 38 min
-on commit 0771192, with the comparator before it; the cause of the difference has not been
-measured.
+beside `signoff run` on the three configurations), took 27 min 15 s of wall time on 8 cores on
+2026-12-24 (commit 96c6cd0): 218 tests passed with one expected failure, rampnet and cmp ended
+SIGNOFF PASS, and the column SIGNOFF OPEN with only its listed rows open. The same steps took
+29 min 30 s on commit 6c9fd4c with pytest ahead of the sign-off runs, and 16 min 7 s on commit
+d43b191, before the 12-bit mode.
 
 ## Use
 
 Two commands cover the work. The first converts the eight DC inputs of the
 specification, with four dark and four full-scale points, at the typical corner and
-prints the codes. The second runs the tests, pytest and then the whole sign-off.
+prints the codes. The second runs the tests, pytest beside the whole sign-off.
 
 ```
 make convert
