@@ -384,8 +384,9 @@ says so, and its row is in ``signoff/pending``.
      - The project's ``offset_budget`` row (0.18 mV) held by the 20-seed draw only: the true sigma of
        the earlier comparator's offset difference was near 0.15 to 0.17 mV at ss_cold and ff_hot.
      - The comparator of cases F1 and E4. Unmet at ff_hot: XMcb at L = 1 lost ``bias_wake``, and a
-       threshold sensitivity explains a fifth of the figure (design failure note "Offset margin at
-       ff_hot"). Listed in ``signoff/pending``.
+       run with each device group's mismatch taken out puts most of the figure on n2's devices, XM5
+       (0.096 mV) and XMca (0.070 mV), beside the pair (0.076 mV) (design failure note "Offset
+       margin at ff_hot"). Listed in ``signoff/pending``.
      - Offset bench in CI (figures in the README); ``make offset``, 40 fixed seeds on the extracted
        cell: 0.101, 0.103 and 0.158 mV at tt, ss_cold and ff_hot (commit 06903dd, 2026-12-24).
    * - T1

@@ -477,13 +477,24 @@ seeds, extracted cmp, commit 06903dd with the target added, 2026-12-24) gives 0.
   bias_wake and cmp_step at the three corners), so the offset was not run.
 - A threshold sensitivity of the schematic cell at ff_hot (each device's VTH moved by 2 mV in
   cmp_step, weighted by the kit's VTH mismatch for its area) adds up to 0.025 mV a comparator,
-  0.035 mV for the difference, the input pair 0.017 mV each. Threshold mismatch alone thus explains
-  a fifth of the figure, and the rest comes from the kit's other mismatch terms, which this run does
-  not separate.
+  0.035 mV for the difference, the input pair 0.017 mV each, a fifth of the figure.
+- The kit's continuous models draw mismatch as a threshold shift scaled by 1/sqrt(l w mult), and
+  mult enters nothing else, so a scratch copy of the offset bench at ff_hot (40 fixed seeds, cells
+  from the CI run on commit 96c6cd0) took one device group's mismatch out at a time with
+  mult = 1e12. All devices: 0.158 mV. Both comparators without mismatch: 0.017 mV, so sh, rampnet
+  and bias add almost nothing. With the mismatch of one group of the comparators alone, less that
+  0.017 mV in quadrature: the second stage's input XM5 0.096 mV, the input pair 0.076 mV, the clamp
+  device XMca 0.070 mV, PD and AZ gating and the output stages 0.047 mV, the auto-zero switches
+  0.044 mV, the VBN and VBP devices 0.029 and 0.026 mV, the mirror, the triode load and the third
+  stage 0.005 mV or less. The sum in quadrature is 0.160 mV.
 
-The margin stays open in ``signoff/pending`` with its figure. A run with the mismatch of one device
-group switched off at a time (a copy of the kit's device with its mismatch switch at zero) is the
-next step, since it would name the devices before any is resized.
+The cmp_step sensitivity ran on the schematic without the clamp's operating point that the offset
+bench sees, which is why it missed XM5 and XMca. Both sit on n2: the auto-zero leaves n2 at XM5's
+own gate level, the clamp's leak near the trip follows n2 against XMca's threshold, and a threshold
+step on either moves the trip. Four times the gate area on XM5 and XMca would halve their parts and
+give about 0.12 mV, but n2 is the node that sets the 2 mV delay, so the change needs the
+comparator's delays, its auto-zero loops and its drawing redone. The margin stays open in
+``signoff/pending`` with its figure and these three attempts.
 
 Lock change below the model's
 -----------------------------
