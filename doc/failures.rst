@@ -537,3 +537,11 @@ the phases as digital sources into the co-simulated logic and 76 s with the phas
 phase buffers. Holding the phases low through the buffers in the 9-bit benches still slowed them
 by about a fifth, with the sign-off run at 35 minutes, so those benches hold the phases as digital
 lows too.
+
+Phase bench without the corner supply
+-------------------------------------
+
+The first sign-off run with the 12-bit mode stopped with an error on the row ``phase_skew``: the
+deck ``phases`` fed its buffers from the parameter vddd and never used the corner's vdd, so signoff
+could not tell that it ran at the corner. The buffers' supply is now {vdd}, which equals VDDD at
+every corner, and the row runs at all three.

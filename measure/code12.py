@@ -1,10 +1,11 @@
 """12-bit codes of the column decks: reading, fall-back, lock change and agreement with the model."""
 
 import math
-import pathlib
 
-EIGHTHS = 8
-TOP_CODE = 511
+from measure import codes, linearity, linearity12
+
+EIGHTHS = linearity12.EIGHTHS
+TOP_CODE = codes.TOP_CODE
 STEPS = 16
 HEADER = ["index", "code", "frac", "lock", "valid_clocks"]
 
@@ -15,25 +16,13 @@ class CodeError(ValueError):
 
 def read_codes(path):
     """Rows (index, D12, lock, valid_clocks) that a 12-bit deck printed, with D12 = 8 CODE + FRAC."""
-    path = pathlib.Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise CodeError(f"{path}: {error.strerror}") from None
-    if not lines or not lines[0].startswith("#") or lines[0].lstrip("#").split() != HEADER:
-        raise CodeError(f"{path}:1: expected the header '# {' '.join(HEADER)}'")
+        columns = linearity.read_columns(path, HEADER)
+    except linearity.TransferError as error:
+        raise CodeError(str(error)) from None
 
     rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        words = line.split()
-        try:
-            if len(words) != len(HEADER):
-                raise ValueError
-            index, code, frac, lock, clocks = map(float, words)
-        except ValueError:
-            raise CodeError(f"{path}:{number}: expected '{' '.join(HEADER)}', got {line!r}") from None
+    for number, line, (index, code, frac, lock, clocks) in columns:
         if not all(map(math.isfinite, (index, code, frac, lock, clocks))):
             raise CodeError(f"{path}:{number}: value not finite in {line!r}")
         if any(value != int(value) for value in (index, code, frac, lock)):
@@ -61,12 +50,8 @@ def rising(points):
 def fallback(points):
     """Largest drop of D12 below the highest D12 at a lower input, in LSB12, and the input where it
     is reached; 0 and None for a monotonic sweep."""
-    values = rising(points)
-    worst, where, highest = 0, None, values[0]
-    for (x, _), code in zip(points[1:], values[1:]):
-        if highest - code > worst:
-            worst, where = highest - code, x
-        highest = max(highest, code)
+    rising(points)
+    worst, where, _ = linearity12.fallback(points)
     return worst, where
 
 

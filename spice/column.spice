@@ -35,6 +35,7 @@ xbc2 cmp2 VSS VSS VDDD VDDD c2 sky130_fd_sc_hd__buf_1
 xbclk CLK VSS VSS VDDD VDDD clk_b sky130_fd_sc_hd__buf_2
 xbpd PD VSS VSS VDDD VDDD pd_b sky130_fd_sc_hd__buf_2
 xbrst RST_N VSS VSS VDDD VDDD rst_b sky130_fd_sc_hd__buf_2
+* MODE12 through buf_2, as PD and RST_N, since it crosses the same row wiring
 xbmode MODE12 VSS VSS VDDD VDDD mode_b sky130_fd_sc_hd__buf_2
 ain [clk_b rst_b pd_b c1 c2 mode_b] [dclk drst dpd dc1 dc2 dmode] column_in
 
@@ -68,6 +69,7 @@ xbaz laz VSS VSS VDDD VDDD az sky130_fd_sc_hd__buf_2
 xblock llock VSS VSS VDDD VDDD lock sky130_fd_sc_hd__buf_2
 xbpda lpda VSS VSS VDDD VDDD pd_a sky130_fd_sc_hd__buf_2
 xbfast lfast VSS VSS VDDD VDDD fast sky130_fd_sc_hd__buf_2
+* FRAC drives the readout through buf_2, as CODE does
 xbf2 lfrac2 VSS VSS VDDD VDDD FRAC2 sky130_fd_sc_hd__buf_2
 xbf1 lfrac1 VSS VSS VDDD VDDD FRAC1 sky130_fd_sc_hd__buf_2
 xbf0 lfrac0 VSS VSS VDDD VDDD FRAC0 sky130_fd_sc_hd__buf_2
