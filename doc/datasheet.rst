@@ -454,6 +454,13 @@ codes 8 to 4088. A code's transition is where the sweep first reaches it, so a b
 the code below it. The most negative DNL12 and INL12 come from the top of the range, where code 510
 is thin in the model and its upper 12-bit codes are never given.
 
+Both ends of the range convert on the transistors in 12-bit mode. A copy of the agreement12 bench
+with its inputs changed (extracted core, tt, commit 89e73c4, 2026-12-24, outside any make target)
+gave 12-bit codes 0, 1, 8 and 13 at x = 0.25, 0.75, 1.5 and 2.25, and 4076, 4081, 4086 and 4095
+at x = 509.0, 509.5, 510.0 and 510.5. The model gave 0, 3, 9, 15, 4076, 4080, 4095 and 4095. It
+already reads 4095 at x = 510.0, because its code 510 is narrower than the transistors' (see
+Special cases).
+
 The noise is an estimate from .noise, since ngspice's devices make no noise in a transient: the
 comparator's noise referred to X, as time on the fine ramp (slope 0.117 mV/ns), as LSB12 rms and
 as the effective number of bits that it leaves against a 12-bit quantizer. It is temporal and adds
