@@ -166,7 +166,9 @@ edge (both logic bench).
 `bash .ci/run` on a clean clone with an empty HOME, in a folder whose name has capitals (pytest
 beside `signoff run` on the three configurations), took 27 min 15 s of wall time on 8 cores on
 2026-12-24 (commit 96c6cd0): 218 tests passed with one expected failure, rampnet and cmp ended
-SIGNOFF PASS, and the column SIGNOFF OPEN with only its listed rows open. The same steps took
+SIGNOFF PASS, and the column SIGNOFF OPEN with only its listed rows open. The same run on commit
+89e73c4, after the measurement code was tidied, took 24 min 25 s with the same figures (the model's
+peak memory within 0.1 MB). The same steps took
 29 min 30 s on commit 6c9fd4c with pytest ahead of the sign-off runs, and 16 min 7 s on commit
 d43b191, before the 12-bit mode.
 
