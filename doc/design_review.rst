@@ -235,6 +235,12 @@ says so, and its row is in ``signoff/pending``.
      - Both bridge delays are 10 ps, as the comment says (function bench unchanged at tt). The
        offset difference is given once, in R5, with its run.
      - Reading.
+   * - D8
+     - low
+     - The three-sigma DNL cases leave out the mismatch of the locked levels of X1 and X2, which
+       lands at every handover like the trip difference.
+     - Said in the linearity note, datasheet and README; no bench holds it.
+     - Reading.
    * - C1
      - low
      - The two comparators share the PMOS bias line, and one comparator's output edge kicks it

@@ -98,8 +98,9 @@ worse slice's sum. The offset sigma is over 20 fixed seeds (rows offset_diff and
      - 0.54
      - 0.66
 
-The boundary DNL is within the 0.8 LSB limit at both ends of plus and minus three sigma at every
-corner, with 0.06 LSB to spare at ff_hot. The 0.5 LSB stretch is met at tt only. The project's
+At plus and minus three sigma of Delta the boundary DNL is within the 0.8 LSB limit at every
+corner. Delta leaves out the mismatch of the locked levels (see Other terms), so this is not a
+three-sigma bound for a column. The 0.5 LSB stretch is met at tt only. The project's
 rows hold the boundary step at most 0.33 LSB and the offset difference at most 0.18 mV sigma at
 each corner. The real-number model takes the same terms and judges DNL over every code.
 
@@ -130,7 +131,10 @@ Other terms
 -----------
 
 - The lock shift of X1 and X2 (rampnet_lock, -0.07 to +0.09 mV over the three levels and corners)
-  is common to both, and its level dependence is held by the row lock_shift.
+  is common to both, and its level dependence is held by the row lock_shift. Its mismatch is not
+  common. The difference between the locked levels of X1 and X2 varies from column to column and
+  lands at every handover like Delta, and neither the offset bench nor the model's three-sigma
+  cases include it.
 - The CMP1 and CMP2 offsets themselves (about 0.4 to 1.2 mV, mostly the charge of the AZ switch)
   and the fine delay (12 to 18 ns, against the 10 ns that fine sampling one clock late cancels)
   move every code alike, and the two-point correction removes them.
@@ -144,6 +148,8 @@ and 0.8 V (``benches/model_slice.sp``) give the lock error of X1, the half step,
 gains and each comparator's trip on the fine ramp, and ``benches/cmp_step.sp`` gives the fine delay
 and the step delay at 15 and 2 mV. Twenty seeded runs of the 0.5 V slice give sigma of the CMP2
 trip against CMP1's at the fine-ramp slope, so it holds the delay spread as well as the offsets.
+It does not hold the mismatch of the locked levels of X1 and X2, which the slices read apart from
+the trips.
 The model, with column_ctrl's RTL, then converts x = -8 to 520 in steps of 1/16 LSB, three times:
 with CMP2's offset at minus three sigma, zero and plus three sigma. DNL is taken from the widths of
 codes 1 to 510 and INL from the transitions into codes 1 to 511, both on the scale of the same
