@@ -251,8 +251,8 @@ Icarus, its parameters taken from block runs on the extracted core at the same c
 x = -8 to 520 in steps of 1/16 LSB three times, with the CMP1-CMP2 offset difference at minus
 three sigma, zero and plus three sigma, sigma from 20 seeded block runs at that corner. This sigma
 is the comparators' trip difference alone, so the figures are no three-sigma bound for a column
-(note "Linearity at a coarse boundary", Other terms). DNL is taken
-from the widths of codes 1 to 510 and INL from the transitions into codes 1 to 511, both on the
+(note "Linearity at a coarse boundary", Other terms). DNL is taken from the widths of codes 1 to
+510 and INL from the transitions into codes 1 to 511, both on the
 scale of the same two-point correction that the code error uses, and each figure is the worst of
 the three sweeps. The specification judges DNL and INL at ss_cold and ff_hot; the tt column is
 printed for the stretch rows. The most negative DNL is code 510 at every corner, 0.25 LSB wide at

@@ -237,10 +237,10 @@ says so, and its row is in ``signoff/pending``.
      - Reading.
    * - D8
      - low
-     - The three-sigma DNL cases leave out the mismatch of the locked levels of X1 and X2, which
-       lands at every handover like the trip difference.
-     - Said in the linearity note, datasheet and README; no bench holds it.
-     - Reading.
+     - The three-sigma DNL cases omit the mismatch of X1's and X2's locked levels, which lands at
+       every handover like the trip difference.
+     - Said in the linearity note, datasheet and README.
+     - No bench or run of the project.
    * - C1
      - low
      - The two comparators share the PMOS bias line, and one comparator's output edge kicks it

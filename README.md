@@ -96,8 +96,8 @@ taken from block runs on the extracted core at the same corner, and it converts 
 steps of 1/16 LSB with the CMP1-CMP2 offset difference at minus three sigma, zero and plus three
 sigma, sigma from 20 seeded block runs. This sigma is the comparators' trip difference alone, so
 the figures are no three-sigma bound for a column (note "Linearity at a coarse boundary", Other
-terms). DNL is taken from the code widths of codes 1 to 510 and INL
-from the transitions into codes 1 to 511, both after the same two-point correction that the code
+terms). DNL is taken from the code widths of codes 1 to 510 and INL from the transitions into
+codes 1 to 511, both after the same two-point correction that the code
 error uses; each figure is the worst of the three sweeps. The note "Linearity at a coarse boundary"
 gives the terms. The model's comparator integrates its overdrive, and the lock takes back the area
 of X's dip from a decision still under way (design failure notes, "Model too kind at the top of the
